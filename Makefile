@@ -1,0 +1,43 @@
+# ============================================================================
+# Makefile : TISRA-LOCK build, benches and tests
+# ============================================================================
+SHELL   := /bin/bash
+ROOT    := $(CURDIR)
+BUILD   := build
+CONFIG  := signoff/tisra_lock.toml
+RTL     := rtl/tisra_clock_gate.sv rtl/tisra_pfd.sv rtl/tisra_loop_filter.sv \
+           rtl/tisra_sequencer.sv rtl/tisra_decoder.sv rtl/tisra_logic.sv
+PYTHON  ?= python3
+
+.PHONY: all rtl netlists lock test clean
+
+all: rtl netlists
+
+# ----------------------------------------------------------------------------
+# Logic for the co-simulated benches
+# ----------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/tisra_cosim.vvp
+
+$(BUILD)/rtl/tisra_cosim.vvp: $(RTL) tb/tisra_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s tisra_cosim -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Generated netlists
+# ----------------------------------------------------------------------------
+netlists: spice/tisra_lock.sp
+
+spice/tisra_lock.sp: spice/gen_tisra_lock.py
+	$(PYTHON) $< > $@
+
+# ----------------------------------------------------------------------------
+# Lock bench at tt, and the project's tests
+# ----------------------------------------------------------------------------
+lock: all
+	signoff sim $(CONFIG) lock --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

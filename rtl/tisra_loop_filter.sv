@@ -1,0 +1,96 @@
+// ============================================================================
+// tisra_loop_filter.sv : PI loop filter with sigma-delta and code offset
+// ============================================================================
+`timescale 1ns/1ps
+
+module tisra_loop_filter #(
+    parameter int OFFSET = 70            // filter code offset in 1/32 LSB
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              up,         // synchronised PFD pulses
+    input  logic              down,
+    input  logic              tick,       // one cycle after each reference edge
+    input  logic              track,      // loop closed
+    input  logic              load,       // accumulator restore
+    input  logic [9:0]        load_value,
+    output logic signed [6:0] error,
+    output logic [9:0]        acc,
+    output logic [4:0]        dco_code,
+    output logic [4:0]        filter_code
+);
+
+    // ------------------------------------------------------------------------
+    // Pulse counters, clocked only while a pulse is present
+    // ------------------------------------------------------------------------
+    logic       count_clk;
+    logic [5:0] up_count, down_count;
+
+    tisra_clock_gate count_gate (.clk(clk), .enable(up | down | tick), .gated_clk(count_clk));
+
+    always_ff @(posedge count_clk or negedge rst_n)
+        if (!rst_n) begin
+            up_count   <= '0;
+            down_count <= '0;
+        end else if (tick) begin
+            up_count   <= {5'd0, up};
+            down_count <= {5'd0, down};
+        end else begin
+            up_count   <= up_count + {5'd0, up};
+            down_count <= down_count + {5'd0, down};
+        end
+
+    // Dwn means the DCO leads, so e > 0 asks for more resistance
+    assign error = $signed({1'b0, down_count}) - $signed({1'b0, up_count});
+
+    // ------------------------------------------------------------------------
+    // Integral path: A += Ki e with Ki = 1/16 code, A in 1/32 code
+    // ------------------------------------------------------------------------
+    logic        update, filter_clk;
+    logic signed [11:0] acc_sum;
+    logic [9:0]  acc_next;
+    logic [5:0]  sigma_sum;
+    logic [4:0]  sigma;
+    logic signed [7:0] dco_sum;
+
+    assign update = tick & track;
+
+    tisra_clock_gate filter_gate (.clk(clk), .enable(update | load), .gated_clk(filter_clk));
+
+    assign acc_sum  = $signed({2'b00, acc}) + 12'(2 * error);
+    assign acc_next = acc_sum < 0 ? 10'd0 : acc_sum > 1023 ? 10'd1023 : acc_sum[9:0];
+
+    // ------------------------------------------------------------------------
+    // DCO code: integer part, sigma-delta carry of the fraction, Kp e
+    // ------------------------------------------------------------------------
+    assign sigma_sum = {1'b0, sigma} + {1'b0, acc_next[4:0]};
+    assign dco_sum   = $signed({3'b000, acc_next[9:5]}) + $signed({7'd0, sigma_sum[5]}) + 8'(error);
+
+    // ------------------------------------------------------------------------
+    // Filter code: round(A + OFFSET), saturated so it never wraps
+    // ------------------------------------------------------------------------
+    function automatic logic [4:0] rounded(input logic [9:0] value);
+        logic signed [12:0] sum;
+        sum = $signed({3'b000, value}) + 13'(OFFSET) + 13'sd16;
+        return sum < 0 ? 5'd0 : sum >= 13'sd1024 ? 5'd31 : sum[9:5];
+    endfunction
+
+    always_ff @(posedge filter_clk or negedge rst_n)
+        if (!rst_n) begin
+            acc         <= 10'd512;
+            sigma       <= '0;
+            dco_code    <= 5'd16;
+            filter_code <= rounded(10'd512);
+        end else if (load) begin
+            acc         <= load_value;
+            sigma       <= '0;
+            dco_code    <= load_value[9:5];
+            filter_code <= rounded(load_value);
+        end else begin
+            acc         <= acc_next;
+            sigma       <= sigma_sum[4:0];
+            dco_code    <= dco_sum < 0 ? 5'd0 : dco_sum > 31 ? 5'd31 : dco_sum[4:0];
+            filter_code <= rounded(acc_next);
+        end
+
+endmodule

@@ -1,0 +1,126 @@
+// ============================================================================
+// tisra_sequencer.sv : warm-up, halt, release, power-down and lock flag
+// ============================================================================
+`timescale 1ns/1ps
+
+module tisra_sequencer (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              ref_clk,
+    input  logic              pd,         // synchronised
+    input  logic              tick,
+    input  logic              dco_edge,   // synchronised DCO_CLK rising edge
+    input  logic signed [6:0] error,
+    input  logic [9:0]        acc,
+    input  logic [4:0]        filter_code,
+    output logic              ana_en,
+    output logic              dco_en,
+    output logic              pfd_run,
+    output logic              track,
+    output logic              locked
+);
+
+    localparam int WARM_PERIODS  = 4;
+    localparam int WARM_EDGES    = 4;
+    localparam int HALT_PERIODS  = 2;
+    localparam int LOCK_PERIODS  = 16;
+
+    typedef enum logic [1:0] {OFF, WARM, HALT, RUN} state_t;
+
+    state_t     state;
+    logic [2:0] periods;
+    logic [2:0] edges;
+    logic       release_request, run_request, pd_n;
+
+    // ------------------------------------------------------------------------
+    // State machine in the sampling clock domain
+    // ------------------------------------------------------------------------
+    // Warm-up ends only once the DCO has been seen running, so a late IBIAS
+    // or threshold keeps the retained accumulator untouched.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state   <= OFF;
+            periods <= '0;
+            edges   <= '0;
+        end else if (pd) begin
+            state   <= OFF;
+            periods <= '0;
+            edges   <= '0;
+        end else begin
+            case (state)
+                OFF: state <= WARM;
+                WARM: begin
+                    if (tick && periods < 7) periods <= periods + 3'd1;
+                    if (dco_edge && edges < 7) edges <= edges + 3'd1;
+                    if (tick && periods >= WARM_PERIODS - 1 && edges >= WARM_EDGES) begin
+                        state   <= HALT;
+                        periods <= '0;
+                    end
+                end
+                HALT:
+                    if (tick) begin
+                        periods <= periods + 3'd1;
+                        if (periods == HALT_PERIODS - 1) state <= RUN;
+                    end
+                RUN: ;
+            endcase
+        end
+
+    assign ana_en          = state != OFF;
+    assign release_request = state == WARM || state == RUN;
+    assign run_request     = state == RUN;
+    assign track           = state == RUN;
+
+    // ------------------------------------------------------------------------
+    // DCO enable and PFD release on reference edges
+    // ------------------------------------------------------------------------
+    // Both change on REF_CLK itself so that the first comparison is one whole
+    // DCO period against one reference period.  PD clears them at once.
+    assign pd_n = rst_n & ~pd;
+
+    always_ff @(posedge ref_clk or negedge pd_n)
+        if (!pd_n) begin
+            dco_en  <= 1'b0;
+            pfd_run <= 1'b0;
+        end else begin
+            dco_en  <= release_request;
+            pfd_run <= run_request;
+        end
+
+    // ------------------------------------------------------------------------
+    // Lock flag
+    // ------------------------------------------------------------------------
+    // Set after LOCK_PERIODS periods with the filter code within 1 LSB, |e| at
+    // most 2, A off both rails and A moved by less than 1/4 LSB (8 units).
+    logic [4:0] window;
+    logic [4:0] window_code;
+    logic [9:0] window_acc;
+    logic       steady, code_near, acc_still;
+
+    assign code_near = {1'b0, filter_code} <= {1'b0, window_code} + 6'd1 && {1'b0, filter_code} + 6'd1 >= {1'b0, window_code};
+    assign steady    = error <= 2 && error >= -2 && acc != 10'd0 && acc != 10'd1023 && code_near;
+    assign acc_still = {1'b0, acc} <= {1'b0, window_acc} + 11'd7 && {1'b0, acc} + 11'd7 >= {1'b0, window_acc};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            window      <= '0;
+            window_code <= '0;
+            window_acc  <= '0;
+            locked      <= 1'b0;
+        end else if (pd || state != RUN) begin
+            window      <= '0;
+            window_code <= filter_code;
+            window_acc  <= acc;
+            locked      <= 1'b0;
+        end else if (tick && !locked) begin
+            if (!steady || window == LOCK_PERIODS) begin
+                window      <= '0;
+                window_code <= filter_code;
+                window_acc  <= acc;
+            end else begin
+                window <= window + 5'd1;
+            end
+            if (steady && window == LOCK_PERIODS - 1 && acc_still) locked <= 1'b1;
+        end
+
+endmodule
