@@ -16,10 +16,10 @@ CRN  VREFN 0 2p
 IBIAS VDDA IBIAS 1u
 RBIAS VDDA IBIAS 10meg
 
-* enables from the logic, high from the start
-VEN  EN_SRC 0 {vddd}
+* enables from the logic, powered up after 50 ns from a clean operating point
+VEN  EN_SRC 0 PWL(0 0 50n 0 50.5n {vddd})
 REN  EN_SRC EN 50
-VDEN DEN_SRC 0 {vddd}
+VDEN DEN_SRC 0 PWL(0 0 50n 0 50.5n {vddd})
 RDEN DEN_SRC DCO_EN 50
 
 * one-hot code, each held for one window, 50 Ohm with 0.5 ns edges

@@ -26,8 +26,9 @@ RRN  REFN_SRC VREFN 20k
 CRN  VREFN 0 2p
 
 * IBIAS, 1 uA from VDDA with 10 MOhm in parallel, switched by the bench
-BBIAS VDDA IBIAS I={1u * v(BIAS_ON)}
-RBIAS VDDA IBIAS 10meg
+BBIAS VDDA IBIAS_SRC I={1u * v(BIAS_ON)}
+RBIAS VDDA IBIAS_SRC 10meg
+VIBIAS IBIAS_SRC IBIAS 0
 
 * replica step from the bench sequencer
 RSTEP REP_STEP REP_IN 50

@@ -4,9 +4,12 @@
 # ============================================================================
 """Reads what the benches write and prints their figures as 'name = value'.
 
-    python3 bench/tisra_measure.py lock   RUN_FOLDER
-    python3 bench/tisra_measure.py relock RUN_FOLDER
+    python3 bench/tisra_measure.py lock   RUN_FOLDER [START]
+    python3 bench/tisra_measure.py relock RUN_FOLDER START
     python3 bench/tisra_measure.py codes  RUN_FOLDER
+
+START is the time in seconds from which reference periods are counted (the
+release of RST_N or the fall of PD).
 
 A figure is printed only when the loop ran. Any missing or unreadable input
 raises MeasureError, which exits non-zero.
@@ -255,7 +258,7 @@ def codes_figures(folder, window=2.6e-6):
                       "gain_pct_per_code": ((periods[-1] / periods[0]) ** (1 / 31) - 1) * 100}
 
 
-def lock_figures(folder):
+def lock_figures(folder, start=0.0):
     vcd = read_vcd(Path(folder) / "logic.vcd")
     for name in ("ref_clk", "dco_clk", "step_d"):
         if name not in vcd:
@@ -264,7 +267,7 @@ def lock_figures(folder):
     if not steps:
         raise MeasureError("the replica was never stepped")
     step = steps[0]
-    ref_edges = [edge for edge in rising_edges(vcd["ref_clk"]) if edge <= step]
+    ref_edges = [edge for edge in rising_edges(vcd["ref_clk"]) if start < edge <= step]
     dco_edges = [edge for edge in rising_edges(vcd["dco_clk"]) if edge <= step + REF_PERIOD / 2]
     acc_last = bus_at(vcd, "a", 10, step)
     why = loop_ran(ref_edges, dco_edges, acc_last)
@@ -279,11 +282,12 @@ def lock_figures(folder):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("lock", "relock", "codes"):
+    if len(argv) not in (3, 4) or argv[1] not in ("lock", "relock", "codes"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        figures = codes_figures(argv[2]) if argv[1] == "codes" else lock_figures(argv[2])
+        start = float(argv[3]) if len(argv) == 4 else 0.0
+        figures = codes_figures(argv[2]) if argv[1] == "codes" else lock_figures(argv[2], start)
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1

@@ -12,45 +12,47 @@
 * resistor string
 * ----------------------------------------------------------------------------
 * Every unit is 1 um wide. At code 17 the whole path holds about 600 um2 of
-* rppd, so the kit figure of 1.5 %um gives a path sigma near 0.07 %, and the
+* rppd, so the kit figure of 1.5 %um gives a path sigma near 0.075 %, and the
 * DCO against replica difference stays under 0.35 % at 3 sigma. Wider units
 * would add substrate capacitance along the path for little gain.
-* Lengths include the 2 x 35 Ohm heads of each unit.
-XRB1   B     base1 VSS rppd w=1u l=56.04u
-XRB2   base1 base2 VSS rppd w=1u l=56.04u
-XRB3   base2 base3 VSS rppd w=1u l=56.04u
-XRB4   base3 T0    VSS rppd w=1u l=56.04u
-XR0    T0    T1    VSS rppd w=1u l=3.85u
-XR1    T1    T2    VSS rppd w=1u l=3.93u
-XR2    T2    T3    VSS rppd w=1u l=4.00u
-XR3    T3    T4    VSS rppd w=1u l=4.08u
-XR4    T4    T5    VSS rppd w=1u l=4.16u
-XR5    T5    T6    VSS rppd w=1u l=4.24u
-XR6    T6    T7    VSS rppd w=1u l=4.32u
-XR7    T7    T8    VSS rppd w=1u l=4.40u
-XR8    T8    T9    VSS rppd w=1u l=4.49u
-XR9    T9    T10   VSS rppd w=1u l=4.57u
-XR10   T10   T11   VSS rppd w=1u l=4.66u
-XR11   T11   T12   VSS rppd w=1u l=4.75u
-XR12   T12   T13   VSS rppd w=1u l=4.84u
-XR13   T13   T14   VSS rppd w=1u l=4.93u
-XR14   T14   T15   VSS rppd w=1u l=5.02u
-XR15   T15   T16   VSS rppd w=1u l=5.12u
-XR16   T16   T17   VSS rppd w=1u l=5.22u
-XR17   T17   T18   VSS rppd w=1u l=5.32u
-XR18   T18   T19   VSS rppd w=1u l=5.42u
-XR19   T19   T20   VSS rppd w=1u l=5.52u
-XR20   T20   T21   VSS rppd w=1u l=5.62u
-XR21   T21   T22   VSS rppd w=1u l=5.73u
-XR22   T22   T23   VSS rppd w=1u l=5.84u
-XR23   T23   T24   VSS rppd w=1u l=5.95u
-XR24   T24   T25   VSS rppd w=1u l=6.06u
-XR25   T25   T26   VSS rppd w=1u l=6.17u
-XR26   T26   T27   VSS rppd w=1u l=6.29u
-XR27   T27   T28   VSS rppd w=1u l=6.41u
-XR28   T28   T29   VSS rppd w=1u l=6.53u
-XR29   T29   T30   VSS rppd w=1u l=6.65u
-XR30   T30   T31   VSS rppd w=1u l=6.78u
+* Lengths include the 2 x 35 Ohm heads of each unit. They are 4.7 % short of
+* R x 2 pF, because the comparator loads, wires and junctions on P and N add
+* that much to the time constant, so code 17 stays at the nominal pole.
+XRB1   B     base1 VSS rppd w=1u l=53.36u
+XRB2   base1 base2 VSS rppd w=1u l=53.36u
+XRB3   base2 base3 VSS rppd w=1u l=53.36u
+XRB4   base3 T0    VSS rppd w=1u l=53.36u
+XR0    T0    T1    VSS rppd w=1u l=3.66u
+XR1    T1    T2    VSS rppd w=1u l=3.73u
+XR2    T2    T3    VSS rppd w=1u l=3.80u
+XR3    T3    T4    VSS rppd w=1u l=3.88u
+XR4    T4    T5    VSS rppd w=1u l=3.95u
+XR5    T5    T6    VSS rppd w=1u l=4.03u
+XR6    T6    T7    VSS rppd w=1u l=4.10u
+XR7    T7    T8    VSS rppd w=1u l=4.18u
+XR8    T8    T9    VSS rppd w=1u l=4.26u
+XR9    T9    T10   VSS rppd w=1u l=4.35u
+XR10   T10   T11   VSS rppd w=1u l=4.43u
+XR11   T11   T12   VSS rppd w=1u l=4.51u
+XR12   T12   T13   VSS rppd w=1u l=4.60u
+XR13   T13   T14   VSS rppd w=1u l=4.69u
+XR14   T14   T15   VSS rppd w=1u l=4.78u
+XR15   T15   T16   VSS rppd w=1u l=4.87u
+XR16   T16   T17   VSS rppd w=1u l=4.96u
+XR17   T17   T18   VSS rppd w=1u l=5.05u
+XR18   T18   T19   VSS rppd w=1u l=5.15u
+XR19   T19   T20   VSS rppd w=1u l=5.25u
+XR20   T20   T21   VSS rppd w=1u l=5.35u
+XR21   T21   T22   VSS rppd w=1u l=5.45u
+XR22   T22   T23   VSS rppd w=1u l=5.55u
+XR23   T23   T24   VSS rppd w=1u l=5.66u
+XR24   T24   T25   VSS rppd w=1u l=5.76u
+XR25   T25   T26   VSS rppd w=1u l=5.87u
+XR26   T26   T27   VSS rppd w=1u l=5.98u
+XR27   T27   T28   VSS rppd w=1u l=6.10u
+XR28   T28   T29   VSS rppd w=1u l=6.21u
+XR29   T29   T30   VSS rppd w=1u l=6.33u
+XR30   T30   T31   VSS rppd w=1u l=6.45u
 
 * ----------------------------------------------------------------------------
 * tap switches
