@@ -11,7 +11,7 @@ PYTHON  ?= python3
 
 .PHONY: all rtl netlists lock test clean
 
-all: rtl netlists
+all: rtl netlists synth
 
 # ----------------------------------------------------------------------------
 # Logic for the co-simulated benches
@@ -41,3 +41,20 @@ test: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Synthesised logic
+# ----------------------------------------------------------------------------
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+OFFSET        ?= 70
+
+.PHONY: synth
+
+synth: $(BUILD)/synth/tisra_logic_gates.sp
+
+$(BUILD)/synth/tisra_logic_gates.json: $(RTL) flow/synth.tcl
+	@mkdir -p $(@D)
+	SYNTH_OUT=$(@D) OFFSET=$(OFFSET) yosys -q -l $(@D)/synth.log -c flow/synth.tcl
+
+$(BUILD)/synth/tisra_logic_gates.sp: $(BUILD)/synth/tisra_logic_gates.json flow/netlist_to_spice.py
+	$(PYTHON) flow/netlist_to_spice.py $< $(STDCELL_SPICE) tisra_logic tisra_logic_gates > $@

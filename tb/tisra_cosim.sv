@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 // The monitor only decides when a transient may stop and when the replica
-// is stepped.  Every figure is taken from the pins by the measurement code.
+// is stepped, 24 periods after the code last left a 1 LSB band.  Every figure is taken from the pins by the measurement code.
 module tisra_cosim #(
     parameter int SETTLE_PERIODS = 24,
     parameter int MAX_PERIODS    = 144,
@@ -50,9 +50,13 @@ module tisra_cosim #(
             last_code = code;
         end else begin
             periods = periods + 1;
-            if (code != last_code || !logic_top.sequencer.track) quiet = 0;
-            else quiet = quiet + 1;
-            last_code = code;
+            // the code counts as still once it stays within 1 LSB
+            if (!logic_top.sequencer.track || code > last_code + 1 || code + 1 < last_code) begin
+                quiet     = 0;
+                last_code = code;
+            end else begin
+                quiet = quiet + 1;
+            end
             if (!rep_step && (quiet >= SETTLE_PERIODS || periods >= MAX_PERIODS)) rep_step = 1;
             else if (rep_step && stepped < STEP_PERIODS) stepped = stepped + 1;
             if (stepped == STEP_PERIODS) done = 1;

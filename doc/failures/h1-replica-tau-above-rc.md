@@ -19,4 +19,8 @@ The comparator input copies account for 3.4 % of tau, the wire estimates for 0.5
 
 ## Fix
 
-Not applied, because the path resistance is fixed by the interface. The DCO and the replica carry the same loads, so the lock itself is not affected. With the kit RC at 1.22 x nominal the filter code moves from about 6 down to about 3, and the DCO code from about 3.6 down to about 1. Scaling every rppd length by 0.952 (one constant in the array generator) restores code 17 as nominal if the lead wants the planned range back.
+Every rppd length of tisra_array was shortened so that the path resistance is
+R_path(k) / 1.049, with the switch resistance kept. The 4.9 % that the loads,
+wires and junctions add to the time constant then brings the nominal pole of
+500 kHz back near code 17, and the DCO and replica keep the same loads. The
+replica sweep was not run again after this change.
