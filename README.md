@@ -40,19 +40,21 @@ signoff/pending.
 
 | row | limit | figure | run |
 |-----|-------|--------|-----|
-| drive_stability | at least 45 degrees | 71.5 degrees at tt | `signoff sim signoff/tisra_lock.toml drive_loop --corner tt` |
-| dco_monotonic | step above 0 ns | not measured: the transient stops with timestep too small | `signoff sim signoff/tisra_lock.toml dco_codes --corner tt` |
-| pole_error_typical | within 2.5 % | not measured: the lock transient did not finish in 40 minutes | `signoff sim signoff/tisra_lock.toml lock --corner tt` |
+| drive_stability | at least 45 degrees | 71.5 (tt), 74.9 (slow), 66.5 (fast) degrees, met | `signoff run signoff/tisra_lock.toml` |
+| powerdown_current | at most 100 nA | 251.6 nA at fast, not met (VDDD 1440 nA printed beside it) | same run |
+| dco_monotonic | step above 0 ns | not measured: the transient stops with timestep too small | same run |
+| pole_error_typical | within 2.5 % | not measured: the lock transient does not finish | same run |
 | cold_lock | at most 128 cycles | not measured, as above | same run |
 | pole_error | within 4 %, extracted | not measured; the extracted core is not built | same run |
-| relock_hot | at most 24 cycles | not measured: needs the lock transient | relock bench |
-| locked_current | at most 120 uA | not run yet | locked_current bench |
-| powerdown_current | at most 100 nA | block runs give about 180 nA | powerdown bench |
+| relock_hot | at most 24 cycles | not measured: needs the lock transient | same run |
+| locked_current | at most 120 uA | not measured: the bench stops with timestep too small | same run |
 | model_agreement, logic, flow | | not built | |
 
 The CPU time of one lock run at tt could not be given, because the run did not
-end within its 40-minute limit (doc/failures/lock-transient-time.md). The wall
-time of the whole CI run is printed at its end.
+end within a 40-minute limit (doc/failures/lock-transient-time.md). The benches
+that hold the whole loop now stop at 5 minutes, so that CI stays short. The
+whole `signoff run` took 27.8 minutes of wall time on 8 cores, and .ci/run
+prints its own wall time at its end.
 
 ## 3 Use
 
