@@ -19,12 +19,22 @@ stays named when every device on it is replaced.
 
 ## Cause
 
-Not found yet. At the failure the NMOS-input comparator is tripping and its
-output node alternates in sign from one time point to the next, which points to
-a stiff node at the comparator output or in the direction latch that follows
-it. The many rejected points of the lock bench are likely the same effect.
+At the failure the second stage of tisra_comp_n regenerates: its node LEFT2
+falls by 0.27 V within a single 9 ns step that the solver took at the 10 ns
+maximum, because the comparator's trip is an autonomous event that no source
+announces. The cross-coupled loads of its first two stages make that edge far
+faster than the step the solver arrives with, and Newton then fails at every
+smaller step. The many rejected points of the lock bench are likely the same
+effect at every trip and clock edge.
+
+With a maximum step of 0.5 ns the dco_codes deck at tt ran 20 us without a
+failure, in 387 CPU seconds. With 1 ns it failed after 6.3 us, and with 2 ns
+after 46 us. The whole deck at 0.5 ns would take about 27 CPU minutes a
+corner, too long for CI as it stands.
 
 ## Fix
 
-Open. The next steps are a block bench of the comparator driving the direction
-latch and the bridge, and a first stage without the cross-coupled loads.
+Open. The comparator stages need less positive feedback (or none), so that
+the trip is an edge the step control can follow, or the benches need a
+maximum step near 0.5 ns and a shorter sweep. Either change must be checked at
+all three corners before the rows leave the pending list.
