@@ -53,8 +53,8 @@ signoff/pending.
 The CPU time of one lock run at tt could not be given, because the run did not
 end within a 40-minute limit (doc/failures/lock-transient-time.md). The benches
 that hold the whole loop now stop at 5 minutes, so that CI stays short. The
-whole `signoff run` took 27.8 minutes of wall time on 8 cores, and .ci/run
-prints its own wall time at its end.
+whole .ci/run, in a clean clone on 8 cores, took 1386 s (23.1 minutes) of wall
+time, as it prints at its end.
 
 ## 3 Use
 
