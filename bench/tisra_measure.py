@@ -5,11 +5,10 @@
 """Reads what the benches write and prints their figures as 'name = value'.
 
     python3 bench/tisra_measure.py lock   RUN_FOLDER [START]
-    python3 bench/tisra_measure.py relock RUN_FOLDER START
     python3 bench/tisra_measure.py codes  RUN_FOLDER
 
 START is the time in seconds from which reference periods are counted (the
-release of RST_N or the fall of PD).
+release of RST_N). The relock bench (relock.py) calls lock_figures itself.
 
 A figure is printed only when the loop ran. Any missing or unreadable input
 raises MeasureError, which exits non-zero.
@@ -282,7 +281,7 @@ def lock_figures(folder, start=0.0):
 
 
 def main(argv):
-    if len(argv) not in (3, 4) or argv[1] not in ("lock", "relock", "codes"):
+    if len(argv) not in (3, 4) or argv[1] not in ("lock", "codes"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
@@ -294,9 +293,6 @@ def main(argv):
     if "loop_dead" in figures:
         print(f"the loop did not run: {figures['loop_dead']}")
         return 0
-    if argv[1] == "relock" and abs(figures["pole_error_pct"]) > 4:
-        print(f"relock figure withheld: replica pole {figures['pole_error_pct']:+.2f} % off")
-        figures.pop("cycles")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
