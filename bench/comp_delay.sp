@@ -40,7 +40,7 @@ XGN LOAD_N TRIP_N 0 VDDA 0 sg13g2_nor2_1
 XGP LOAD_P TRIP_P 0 VDDA 0 sg13g2_nor2_1
 
 .control
-tran 0.1n 420n
+tran 0.1n 420n 0 4n
 meas tran vdda_level find v(vdda) at=10n
 let half = vdda_level/2
 meas tran t_in_n  when v(rise)=0.78 rise=1

@@ -73,16 +73,20 @@ def main():
     lock_temp, relock_temp = temperatures(float(os.environ["SIGNOFF_TEMP"]))
     stimulus = (BENCH / "cold_start.inc").read_text()
     run(out / "lock", lock_temp, stimulus)
+    print(f"lock_time_reversals = {measure.time_reversals(out / 'lock' / 'run.log')}")
     locked = measure.lock_figures(out / "lock", 200e-9)
     if "loop_dead" in locked:
-        raise measure.MeasureError(f"the lock at {lock_temp:g} C did not run: {locked['loop_dead']}")
+        raise measure.MeasureError(f"the lock at {lock_temp:g} C did not lock: {locked['loop_dead']}")
     print(f"lock_temp_c = {lock_temp:g}")
     print(f"lock_code = {locked['code']}")
     print(f"lock_acc = {locked['acc']}")
+    print(f"lock_cycles = {locked['cycles']}")
     run(out / "relock", relock_temp, restore_stimulus(locked["acc"]))
+    print(f"relock_time_reversals = {measure.time_reversals(out / 'relock' / 'run.log')}")
+    print(measure.accumulator_trace(out / "relock"))
     relocked = measure.lock_figures(out / "relock", PD_FALL)
     if "loop_dead" in relocked:
-        print(f"the re-lock did not run: {relocked['loop_dead']}")
+        print(f"the re-lock did not lock: {relocked['loop_dead']}")
         return 0
     print(f"relock_temp_c = {relock_temp:g}")
     print(f"code = {relocked['code']}")

@@ -11,7 +11,9 @@ VSS  VSS  0 0
 
 * clocks through 50 Ohm with 0.5 ns edges
 * The clocks are smooth waveforms with no corners, so that they set no
-* breakpoints. SAMPLE_CLK is exactly 32 times REF_CLK, 3.9 ns after it.
+* breakpoints. SAMPLE_CLK is exactly 32 times REF_CLK, 3.9 ns after it, and
+* its pin carries nothing but the logic's input bridge: any capacitance there
+* costs about 15 time points at every 64 MHz edge.
 BREF  REF_SRC  0 V={vddd/2 + vddd/2*tanh(352*sin(2*pi*2e6*(time - 100n)))}
 RREF  REF_SRC  REF_CLK 50
 BSMP  SMP_SRC  0 V={vddd/2 + vddd/2*tanh(11*sin(2*pi*64e6*(time - 103.9n)))}
@@ -30,12 +32,10 @@ BBIAS VDDA IBIAS_SRC I={1u * v(BIAS_ON)}
 RBIAS VDDA IBIAS_SRC 10meg
 VIBIAS IBIAS_SRC IBIAS 0
 
-* replica step from the bench sequencer
+* replica step from the bench monitor
 RSTEP REP_STEP REP_IN 50
 
-* loads of the outputs
-CREPP REP_OUTP 0 50f
-CREPN REP_OUTN 0 50f
+* loads of the logic's output pins
 CCODE0 CODE0 0 10f
 CCODE1 CODE1 0 10f
 CCODE2 CODE2 0 10f
@@ -55,32 +55,26 @@ CLOCK LOCKED 0 10f
 
 * the IP and its logic
 XDUT
-+ VDDA VDDD VSS REF_CLK SAMPLE_CLK RST_N PD ACC_LOAD ACC_IN0 ACC_IN1
-+ ACC_IN2 ACC_IN3 ACC_IN4 ACC_IN5 ACC_IN6 ACC_IN7 ACC_IN8 ACC_IN9 CODE0 CODE1
-+ CODE2 CODE3 CODE4 ACC0 ACC1 ACC2 ACC3 ACC4 ACC5 ACC6
-+ ACC7 ACC8 ACC9 LOCKED VREFP VREFN IBIAS REP_IN REP_OUTP REP_OUTN
-+ L_REF_CLK L_SAMPLE_CLK L_RST_N L_PD L_ACC_LOAD L_ACC_IN0 L_ACC_IN1 L_ACC_IN2 L_ACC_IN3 L_ACC_IN4
-+ L_ACC_IN5 L_ACC_IN6 L_ACC_IN7 L_ACC_IN8 L_ACC_IN9 L_DCO_CLK L_DCO_SEL0 L_DCO_SEL1 L_DCO_SEL2 L_DCO_SEL3
-+ L_DCO_SEL4 L_DCO_SEL5 L_DCO_SEL6 L_DCO_SEL7 L_DCO_SEL8 L_DCO_SEL9 L_DCO_SEL10 L_DCO_SEL11 L_DCO_SEL12 L_DCO_SEL13
-+ L_DCO_SEL14 L_DCO_SEL15 L_DCO_SEL16 L_DCO_SEL17 L_DCO_SEL18 L_DCO_SEL19 L_DCO_SEL20 L_DCO_SEL21 L_DCO_SEL22 L_DCO_SEL23
-+ L_DCO_SEL24 L_DCO_SEL25 L_DCO_SEL26 L_DCO_SEL27 L_DCO_SEL28 L_DCO_SEL29 L_DCO_SEL30 L_DCO_SEL31 L_FILT_SEL0 L_FILT_SEL1
-+ L_FILT_SEL2 L_FILT_SEL3 L_FILT_SEL4 L_FILT_SEL5 L_FILT_SEL6 L_FILT_SEL7 L_FILT_SEL8 L_FILT_SEL9 L_FILT_SEL10 L_FILT_SEL11
-+ L_FILT_SEL12 L_FILT_SEL13 L_FILT_SEL14 L_FILT_SEL15 L_FILT_SEL16 L_FILT_SEL17 L_FILT_SEL18 L_FILT_SEL19 L_FILT_SEL20 L_FILT_SEL21
-+ L_FILT_SEL22 L_FILT_SEL23 L_FILT_SEL24 L_FILT_SEL25 L_FILT_SEL26 L_FILT_SEL27 L_FILT_SEL28 L_FILT_SEL29 L_FILT_SEL30 L_FILT_SEL31
-+ L_DCO_EN L_ANA_EN L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_CODE4 L_ACC0 L_ACC1 L_ACC2
-+ L_ACC3 L_ACC4 L_ACC5 L_ACC6 L_ACC7 L_ACC8 L_ACC9 L_LOCKED
++ VDDA VDDD VSS REF_CLK VREFP VREFN IBIAS REP_IN REP_OUTP REP_OUTN
++ L_REF_CLK L_DCO_CLK L_DCO_SEL0 L_DCO_SEL1 L_DCO_SEL2 L_DCO_SEL3 L_DCO_SEL4 L_DCO_SEL5 L_DCO_SEL6 L_DCO_SEL7
++ L_DCO_SEL8 L_DCO_SEL9 L_DCO_SEL10 L_DCO_SEL11 L_DCO_SEL12 L_DCO_SEL13 L_DCO_SEL14 L_DCO_SEL15 L_DCO_SEL16 L_DCO_SEL17
++ L_DCO_SEL18 L_DCO_SEL19 L_DCO_SEL20 L_DCO_SEL21 L_DCO_SEL22 L_DCO_SEL23 L_DCO_SEL24 L_DCO_SEL25 L_DCO_SEL26 L_DCO_SEL27
++ L_DCO_SEL28 L_DCO_SEL29 L_DCO_SEL30 L_DCO_SEL31 L_FILT_SEL0 L_FILT_SEL1 L_FILT_SEL2 L_FILT_SEL3 L_FILT_SEL4 L_FILT_SEL5
++ L_FILT_SEL6 L_FILT_SEL7 L_FILT_SEL8 L_FILT_SEL9 L_FILT_SEL10 L_FILT_SEL11 L_FILT_SEL12 L_FILT_SEL13 L_FILT_SEL14 L_FILT_SEL15
++ L_FILT_SEL16 L_FILT_SEL17 L_FILT_SEL18 L_FILT_SEL19 L_FILT_SEL20 L_FILT_SEL21 L_FILT_SEL22 L_FILT_SEL23 L_FILT_SEL24 L_FILT_SEL25
++ L_FILT_SEL26 L_FILT_SEL27 L_FILT_SEL28 L_FILT_SEL29 L_FILT_SEL30 L_FILT_SEL31 L_DCO_EN L_ANA_EN
 + tisra_lock
 
 XLOGIC
-+ VDDD VSS L_REF_CLK L_SAMPLE_CLK L_DCO_CLK L_RST_N L_PD L_ACC_LOAD L_ACC_IN9 L_ACC_IN8
-+ L_ACC_IN7 L_ACC_IN6 L_ACC_IN5 L_ACC_IN4 L_ACC_IN3 L_ACC_IN2 L_ACC_IN1 L_ACC_IN0 L_DCO_SEL31 L_DCO_SEL30
++ VDDD VSS L_REF_CLK SAMPLE_CLK L_DCO_CLK RST_N PD ACC_LOAD ACC_IN9 ACC_IN8
++ ACC_IN7 ACC_IN6 ACC_IN5 ACC_IN4 ACC_IN3 ACC_IN2 ACC_IN1 ACC_IN0 L_DCO_SEL31 L_DCO_SEL30
 + L_DCO_SEL29 L_DCO_SEL28 L_DCO_SEL27 L_DCO_SEL26 L_DCO_SEL25 L_DCO_SEL24 L_DCO_SEL23 L_DCO_SEL22 L_DCO_SEL21 L_DCO_SEL20
 + L_DCO_SEL19 L_DCO_SEL18 L_DCO_SEL17 L_DCO_SEL16 L_DCO_SEL15 L_DCO_SEL14 L_DCO_SEL13 L_DCO_SEL12 L_DCO_SEL11 L_DCO_SEL10
 + L_DCO_SEL9 L_DCO_SEL8 L_DCO_SEL7 L_DCO_SEL6 L_DCO_SEL5 L_DCO_SEL4 L_DCO_SEL3 L_DCO_SEL2 L_DCO_SEL1 L_DCO_SEL0
 + L_FILT_SEL31 L_FILT_SEL30 L_FILT_SEL29 L_FILT_SEL28 L_FILT_SEL27 L_FILT_SEL26 L_FILT_SEL25 L_FILT_SEL24 L_FILT_SEL23 L_FILT_SEL22
 + L_FILT_SEL21 L_FILT_SEL20 L_FILT_SEL19 L_FILT_SEL18 L_FILT_SEL17 L_FILT_SEL16 L_FILT_SEL15 L_FILT_SEL14 L_FILT_SEL13 L_FILT_SEL12
 + L_FILT_SEL11 L_FILT_SEL10 L_FILT_SEL9 L_FILT_SEL8 L_FILT_SEL7 L_FILT_SEL6 L_FILT_SEL5 L_FILT_SEL4 L_FILT_SEL3 L_FILT_SEL2
-+ L_FILT_SEL1 L_FILT_SEL0 L_DCO_EN L_ANA_EN L_CODE4 L_CODE3 L_CODE2 L_CODE1 L_CODE0 L_ACC9
-+ L_ACC8 L_ACC7 L_ACC6 L_ACC5 L_ACC4 L_ACC3 L_ACC2 L_ACC1 L_ACC0 L_LOCKED
++ L_FILT_SEL1 L_FILT_SEL0 L_DCO_EN L_ANA_EN CODE4 CODE3 CODE2 CODE1 CODE0 ACC9
++ ACC8 ACC7 ACC6 ACC5 ACC4 ACC3 ACC2 ACC1 ACC0 LOCKED
 + REP_STEP DONE
 + tisra_logic_cosim

@@ -140,3 +140,128 @@ action taken.
      - The row is printed as a schematic figure in the models configuration.
        The extracted-core configuration of kind analog is listed as pending.
      - Extracted core: not yet built.
+
+3 Review of the first circuit
+=============================
+
+The first circuit was read again as a whole, and its lock deck, comparators
+and transient cost were simulated at tt. The cases below came out of that
+review. The table gives each with its severity, the fix taken into the design
+and the test or run that covers it. Cases whose fix belongs to the closing of
+the corners are marked "not yet run" and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lock transient did not end in 40 CPU minutes. Two thirds of its
+       time points lay within 1 ns of a SAMPLE_CLK edge, because the pin's kit
+       buffer put capacitance on a 64 MHz node.
+     - critical
+     - SAMPLE_CLK goes from the pin straight into the logic's input bridge,
+       the IP's digital pins are the logic's own, the maximum step is 4 ns,
+       and the bench monitor counts the sampling edges that the logic saw.
+       The run stops 6 periods after LOCKED rises.
+     - The lock bench prints its CPU time, and the README gives it for one
+       lock run at tt. The monitor's counts gate every lock figure.
+   * - L2
+     - Comparator offset sigma of 4.6 mV (NMOS input) and 14 mV (PMOS input)
+       over ten mismatch samples, against 0.8 mV.
+     - critical
+     - Two-stage comparators with long, wide loads, every device counted.
+     - comp_offset bench over ten mismatch samples. The figure is not yet
+       met and stands in the pending list.
+   * - L3
+     - The regenerating second stage of the comparators stopped ngspice with
+       "timestep too small" at any maximum step above 0.5 ns, in dco_codes and
+       in the whole lock deck.
+     - critical
+     - Two-stage comparators with no cross-coupled load and no latch.
+     - dco_codes at tt, slow and fast with a 4 ns maximum step; the lock
+       bench at tt.
+   * - L4
+     - dco_codes started code 0 together with EN while VH was still 23 mV low,
+       which stretched code 0 by about 4 % and read as a false non-monotonic
+       step.
+     - serious
+     - The sweep starts only after VH has settled, and each code window holds
+       at least two whole periods after its change. The measurement fails if
+       VH was more than 1 mV from its settled level when the sweep began.
+     - dco_codes; tests of the period reading on a trace whose VH drifts at
+       the start of the sweep.
+   * - L5
+     - The replica's tau was fitted from 10 % to 90 % of its step, over which
+       the nonlinear comparator loads differ from what the DCO sees between
+       its thresholds.
+     - serious
+     - The fit spans the DCO's window, VREFN/VH to VREFP/VH of the replica's
+       step.
+     - Tests of the fit on a known exponential over that window. The effect
+       at slow is judged with the corners: not yet run.
+   * - L6
+     - Kickback of the reference-side gates moved VREFP by +1.0 mV and VREFN by
+       -1.5 mV at the trips.
+     - serious
+     - A local RC filter on each reference consumer.
+     - Not yet built; listed in the pending list.
+   * - L7
+     - The pole fit accepted a filter code that changed during the replica
+       step.
+     - moderate
+     - The measurement fails when the filter code moves between the step and
+       the end of the run.
+     - Tests of the lock measurement with a code that moves after the step.
+   * - L8
+     - VH decoupling of 200 pF, and 9 to 11 us for VH to settle within 1 mV.
+     - serious
+     - A faster regulator with at most 20 pF.
+     - Not yet built; listed in the pending list.
+   * - L9
+     - drive_loop loaded VH with RC branches that draw no DC current.
+     - minor
+     - Load VH with the bridges' mean current as well.
+     - Not yet run; listed in the pending list.
+   * - L10
+     - `make test` failed on a fresh machine, because pytest was not
+       installed.
+     - minor
+     - The tests use the standard library's unittest.
+     - `make test` in .ci/run on a clean clone with an empty HOME.
+   * - L11
+     - In power-down P and N float, because every tap switch is off.
+     - minor
+     - Clamp P and N, or show by a run that they settle harmlessly.
+     - Not yet run; listed in the pending list.
+   * - L12
+     - The lock bench loaded REP_OUTP and REP_OUTN with 50 fF that P and N do
+       not carry.
+     - minor
+     - The bench adds no load to the replica's outputs.
+     - pole_error_typical row (lock bench).
+   * - L13
+     - d_cosim printed "time reversal" six times in 15 us of a lock run,
+       where ngspice rejected a step after Icarus had moved on.
+     - moderate
+     - The bench monitor counts the sampling and DCO edges that the logic saw
+       in every reference period, and a wrong count voids the run. The count
+       of such lines in the run's log is printed.
+     - The lock and relock benches (time_reversals figure).
+   * - L14
+     - A completed tt run stopped on a quiet filter code while A was still
+       falling by 0.06 LSB a period, and LOCKED never rose. With Kp = 1 and
+       Ki = 1/16 the slow loop pole is near 0.93 a period.
+     - serious
+     - The run stops only after LOCKED. A cold start acquires for 8 periods
+       with Kp = 1 and Ki = 1/4, then tracks with Kp = 1/2 and Ki = 1/16,
+       which keeps the loop poles below 0.9 a period over a DCO gain of 1.5 %
+       to 2.4 % per code. LOCKED restarts its 16-period window as soon as A
+       leaves 7/32 LSB of the window's start. OFFSET is set from a completed
+       lock at tt.
+     - The lock bench, with the accumulator trace printed beside the
+       figures.

@@ -22,7 +22,7 @@ module tisra_logic #(
     output logic        locked
 );
 
-    logic              up, down, pfd_run, track;
+    logic              up, down, pfd_run, track, acquire;
     logic [2:0]        ref_sync, dco_sync;
     logic [1:0]        up_sync, down_sync, pd_sync, load_sync;
     logic              tick, dco_edge, load;
@@ -71,6 +71,7 @@ module tisra_logic #(
         .down        (down_sync[1]),
         .tick        (tick),
         .track       (track),
+        .acquire     (acquire),
         .load        (load),
         .load_value  (acc_in),
         .error       (error),
@@ -84,6 +85,7 @@ module tisra_logic #(
         .rst_n       (rst_n),
         .ref_clk     (ref_clk),
         .pd          (pd_sync[1]),
+        .load        (load),
         .tick        (tick),
         .dco_edge    (dco_edge),
         .error       (error),
@@ -93,6 +95,7 @@ module tisra_logic #(
         .dco_en      (dco_en),
         .pfd_run     (pfd_run),
         .track       (track),
+        .acquire     (acquire),
         .locked      (locked)
     );
 

@@ -12,6 +12,7 @@ module tisra_loop_filter #(
     input  logic              down,
     input  logic              tick,       // one cycle after each reference edge
     input  logic              track,      // loop closed
+    input  logic              acquire,    // larger integral gain
     input  logic              load,       // accumulator restore
     input  logic [9:0]        load_value,
     output logic signed [6:0] error,
@@ -44,27 +45,32 @@ module tisra_loop_filter #(
     assign error = $signed({1'b0, down_count}) - $signed({1'b0, up_count});
 
     // ------------------------------------------------------------------------
-    // Integral path: A += Ki e with Ki = 1/16 code, A in 1/32 code
+    // PI gains, A in 1/32 code
     // ------------------------------------------------------------------------
-    logic        update, filter_clk;
-    logic signed [11:0] acc_sum;
-    logic [9:0]  acc_next;
-    logic [5:0]  sigma_sum;
-    logic [4:0]  sigma;
-    logic signed [7:0] dco_sum;
+    // A cold start acquires with Kp = 1 code and Ki = 1/4 code per count, and
+    // tracks with Kp = 1/2 and Ki = 1/16. The code update reaches the DCO one
+    // period late, so Kp = 1 with Ki = 1/16 would leave a loop pole near 0.93 a
+    // period, and Ki = 1/4 would dither A by a quarter code once locked.
+    logic               update, filter_clk;
+    logic signed [11:0] acc_sum, dco_value;
+    logic [9:0]         acc_next;
+    logic [5:0]         sigma_sum;
+    logic [4:0]         sigma;
+    logic signed [7:0]  dco_sum;
 
     assign update = tick & track;
 
     tisra_clock_gate filter_gate (.clk(clk), .enable(update | load), .gated_clk(filter_clk));
 
-    assign acc_sum  = $signed({2'b00, acc}) + 12'(2 * error);
+    assign acc_sum  = $signed({2'b00, acc}) + (acquire ? 12'(8 * error) : 12'(2 * error));
     assign acc_next = acc_sum < 0 ? 10'd0 : acc_sum > 1023 ? 10'd1023 : acc_sum[9:0];
 
     // ------------------------------------------------------------------------
-    // DCO code: integer part, sigma-delta carry of the fraction, Kp e
+    // DCO code: A + Kp e through a first-order sigma-delta
     // ------------------------------------------------------------------------
-    assign sigma_sum = {1'b0, sigma} + {1'b0, acc_next[4:0]};
-    assign dco_sum   = $signed({3'b000, acc_next[9:5]}) + $signed({7'd0, sigma_sum[5]}) + 8'(error);
+    assign dco_value = $signed({2'b00, acc_next}) + (acquire ? 12'(32 * error) : 12'(16 * error));
+    assign sigma_sum = {1'b0, sigma} + {1'b0, dco_value[4:0]};
+    assign dco_sum   = 8'(dco_value >>> 5) + $signed({7'd0, sigma_sum[5]});
 
     // ------------------------------------------------------------------------
     // Filter code: round(A + OFFSET), saturated so it never wraps

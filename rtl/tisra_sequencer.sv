@@ -8,6 +8,7 @@ module tisra_sequencer (
     input  logic              rst_n,
     input  logic              ref_clk,
     input  logic              pd,         // synchronised
+    input  logic              load,       // accumulator restore
     input  logic              tick,
     input  logic              dco_edge,   // synchronised DCO_CLK rising edge
     input  logic signed [6:0] error,
@@ -17,6 +18,7 @@ module tisra_sequencer (
     output logic              dco_en,
     output logic              pfd_run,
     output logic              track,
+    output logic              acquire,
     output logic              locked
 );
 
@@ -24,6 +26,7 @@ module tisra_sequencer (
     localparam int WARM_EDGES    = 4;
     localparam int HALT_PERIODS  = 2;
     localparam int LOCK_PERIODS  = 16;
+    localparam int ACQUIRE_PERIODS = 8;
 
     typedef enum logic [1:0] {OFF, WARM, HALT, RUN} state_t;
 
@@ -72,6 +75,29 @@ module tisra_sequencer (
     assign track           = state == RUN;
 
     // ------------------------------------------------------------------------
+    // Acquisition gear
+    // ------------------------------------------------------------------------
+    // Only a cold start acquires with the larger integral gain. A wake-up
+    // from power-down, or from a restored A, starts near its lock point and
+    // keeps the small gain. PD reads high during reset, so only a PD that
+    // ends a tracking run, or a restore, clears the cold flag.
+    logic       cold;
+    logic [4:0] run_periods;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cold        <= 1'b1;
+            run_periods <= '0;
+        end else if (pd) begin
+            if (state == RUN || load) cold <= 1'b0;
+            run_periods <= '0;
+        end else if (state == RUN && tick && run_periods < ACQUIRE_PERIODS) begin
+            run_periods <= run_periods + 5'd1;
+        end
+
+    assign acquire = cold && state == RUN && run_periods < ACQUIRE_PERIODS;
+
+    // ------------------------------------------------------------------------
     // DCO enable and PFD release on reference edges
     // ------------------------------------------------------------------------
     // Both change on REF_CLK itself so that the first comparison is one whole
@@ -90,16 +116,17 @@ module tisra_sequencer (
     // ------------------------------------------------------------------------
     // Lock flag
     // ------------------------------------------------------------------------
-    // Set after LOCK_PERIODS periods with the filter code within 1 LSB, |e| at
-    // most 2, A off both rails and A moved by less than 1/4 LSB (8 units).
+    // Set after LOCK_PERIODS periods in a row with the filter code within 1 LSB,
+    // |e| at most 2, A off both rails and A within 7/32 LSB of its value at the
+    // start of the window. Any period that fails starts a new window there.
     logic [4:0] window;
     logic [4:0] window_code;
     logic [9:0] window_acc;
     logic       steady, code_near, acc_still;
 
     assign code_near = {1'b0, filter_code} <= {1'b0, window_code} + 6'd1 && {1'b0, filter_code} + 6'd1 >= {1'b0, window_code};
-    assign steady    = error <= 2 && error >= -2 && acc != 10'd0 && acc != 10'd1023 && code_near;
     assign acc_still = {1'b0, acc} <= {1'b0, window_acc} + 11'd7 && {1'b0, acc} + 11'd7 >= {1'b0, window_acc};
+    assign steady    = error <= 2 && error >= -2 && acc != 10'd0 && acc != 10'd1023 && code_near && acc_still;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -113,14 +140,14 @@ module tisra_sequencer (
             window_acc  <= acc;
             locked      <= 1'b0;
         end else if (tick && !locked) begin
-            if (!steady || window == LOCK_PERIODS) begin
+            if (!steady) begin
                 window      <= '0;
                 window_code <= filter_code;
                 window_acc  <= acc;
             end else begin
                 window <= window + 5'd1;
             end
-            if (steady && window == LOCK_PERIODS - 1 && acc_still) locked <= 1'b1;
+            if (steady && window == LOCK_PERIODS - 1) locked <= 1'b1;
         end
 
 endmodule

@@ -1,44 +1,57 @@
 * ============================================================================
-* tisra_comp_p.sp : continuous-time comparator, PMOS input pair
+* tisra_comp_p.sp : two-stage comparator, PMOS input pair
 * ============================================================================
 .subckt tisra_comp_p IN REF OUT BIAS_P EN VDDA VSS
 
 * enable inverter
-XMEP ENB EN VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMEN ENB EN VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEP  ENB   EN     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMEN  ENB   EN     VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
-* tails, 1 uA units behind the enable switch
-XMS  HEAD  ENB    VDDA VDDA sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT1 TAIL1 BIAS_P HEAD VDDA sg13_lv_pmos w=4u l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XMT2 TAIL1 BIAS_P HEAD VDDA sg13_lv_pmos w=4u l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XMT3 TAIL2 BIAS_P HEAD VDDA sg13_lv_pmos w=4u l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XMT4 TAIL2 BIAS_P HEAD VDDA sg13_lv_pmos w=4u l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* tail, four 1 uA units behind the enable switch
+XMS   HEAD  ENB    VDDA VDDA sg13_lv_pmos w=8u   l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT1  TAIL  BIAS_P HEAD VDDA sg13_lv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMT2  TAIL  BIAS_P HEAD VDDA sg13_lv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMT3  TAIL  BIAS_P HEAD VDDA sg13_lv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMT4  TAIL  BIAS_P HEAD VDDA sg13_lv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * input pair
-* 15 um2 per device holds the offset sigma near 0.8 mV. The pair sits in its
-* own well tied to TAIL1, which removes the body effect from the headroom at
-* 1.08 V and -20 C and bootstraps the well capacitance off IN.
-XM1 LEFT1  IN  TAIL1 TAIL1 sg13_lv_pmos w=5u l=3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM2 RIGHT1 REF TAIL1 TAIL1 sg13_lv_pmos w=5u l=3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMD1 LEFT1  LEFT1  VSS VSS sg13_lv_nmos w=0.3u  l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD2 RIGHT1 RIGHT1 VSS VSS sg13_lv_nmos w=0.3u  l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMX1 LEFT1  RIGHT1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMX2 RIGHT1 LEFT1  VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* L = 1 um for the channel transit time, as in tisra_comp_n. The pair sits in
+* its own well tied to TAIL, which removes the body effect from the headroom
+* at 1.08 V and -20 C.
+XM1   D     IN     TAIL TAIL sg13_lv_pmos w=16u  l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM2   X     REF    TAIL TAIL sg13_lv_pmos w=16u  l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* second stage
-XM3 LEFT2  RIGHT1 TAIL2 VDDA sg13_lv_pmos w=1u    l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XM4 RIGHT2 LEFT1  TAIL2 VDDA sg13_lv_pmos w=1u    l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMD3 LEFT2  LEFT2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4 RIGHT2 RIGHT2 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMX3 LEFT2  RIGHT2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMX4 RIGHT2 LEFT2  VSS  VSS  sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* mirror load, 1u/1u units
+* Four mirror units and one diode unit on X against five diode units on D
+* limit the first-stage gain to about 4 without positive feedback.
+XML1  X     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XML2  X     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XML3  X     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XML4  X     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMLX  X     X      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMLD1 D     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMLD2 D     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMLD3 D     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMLD4 D     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMLD5 D     D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* output stage
-XM5 MIRROR LEFT2  VSS  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM6 OUT    RIGHT2 VSS  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM7 MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XM8 OUT    MIRROR VDDA VDDA sg13_lv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* output stage, current source set by a replica on D
+* M5 is four load units and the replica one, so the output current is a fixed
+* multiple of the first stage's at every corner.
+XM51  OUT   X      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XM52  OUT   X      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XM53  OUT   X      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XM54  OUT   X      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMR   PR    D      VSS  VSS  sg13_lv_nmos w=1u   l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMRP  PR    PR     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XM61  OUT   PR     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XM62  OUT   PR     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XM63  OUT   PR     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XM64  OUT   PR     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
-* output low when disabled
-XMO OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* power-down clamps, output low
+XMCD  D     ENB    VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMCX  X     ENB    VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMCR  PR    EN     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMO   OUT   ENB    VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 .ends tisra_comp_p

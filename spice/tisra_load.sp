@@ -3,23 +3,37 @@
 * ============================================================================
 .subckt tisra_load IN REFP REFN BIAS_N BIAS_P VDDA VSS
 
-* NMOS input stage
-XNT1 NTAIL  BIAS_N VSS   VSS  sg13_lv_nmos w=2u   l=2u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XNT2 NTAIL  BIAS_N VSS   VSS  sg13_lv_nmos w=2u   l=2u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XN1  NLEFT  IN     NTAIL VSS  sg13_lv_nmos w=12u  l=4u   as=4.08p  ad=4.08p  ps=24.68u pd=24.68u
-XN2  NRIGHT REFP   NTAIL VSS  sg13_lv_nmos w=12u  l=4u   as=4.08p  ad=4.08p  ps=24.68u pd=24.68u
-XND1 NLEFT  NLEFT  VDDA  VDDA sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-XND2 NRIGHT NRIGHT VDDA  VDDA sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-XNX1 NLEFT  NRIGHT VDDA  VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XNX2 NRIGHT NLEFT  VDDA  VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+* NMOS input stage, as in tisra_comp_n
+XNT1  NTAIL BIAS_N VSS   VSS   sg13_lv_nmos w=2u  l=2u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XNT2  NTAIL BIAS_N VSS   VSS   sg13_lv_nmos w=2u  l=2u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XNT3  NTAIL BIAS_N VSS   VSS   sg13_lv_nmos w=2u  l=2u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XNT4  NTAIL BIAS_N VSS   VSS   sg13_lv_nmos w=2u  l=2u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XN1   NX    IN     NTAIL VSS   sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XN2   ND    REFP   NTAIL VSS   sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XNL1  NX    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNL2  NX    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNL3  NX    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNLX  NX    NX     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNLD1 ND    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNLD2 ND    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNLD3 ND    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XNLD4 ND    ND     VDDA  VDDA  sg13_lv_pmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* PMOS input stage
-XPT1 PTAIL  BIAS_P VDDA  VDDA  sg13_lv_pmos w=4u    l=2u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XPT2 PTAIL  BIAS_P VDDA  VDDA  sg13_lv_pmos w=4u    l=2u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XP1  PLEFT  IN     PTAIL PTAIL sg13_lv_pmos w=5u    l=3u   as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
-XP2  PRIGHT REFN   PTAIL PTAIL sg13_lv_pmos w=5u    l=3u   as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
-XPD1 PLEFT  PLEFT  VSS   VSS   sg13_lv_nmos w=0.3u  l=0.5u as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XPD2 PRIGHT PRIGHT VSS   VSS   sg13_lv_nmos w=0.3u  l=0.5u as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XPX1 PLEFT  PRIGHT VSS   VSS   sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XPX2 PRIGHT PLEFT  VSS   VSS   sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+* PMOS input stage, as in tisra_comp_p
+XPT1  PTAIL BIAS_P VDDA  VDDA  sg13_lv_pmos w=4u  l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XPT2  PTAIL BIAS_P VDDA  VDDA  sg13_lv_pmos w=4u  l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XPT3  PTAIL BIAS_P VDDA  VDDA  sg13_lv_pmos w=4u  l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XPT4  PTAIL BIAS_P VDDA  VDDA  sg13_lv_pmos w=4u  l=2u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XP1   PD    IN     PTAIL PTAIL sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XP2   PX    REFN   PTAIL PTAIL sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XPL1  PX    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPL2  PX    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPL3  PX    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPL4  PX    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLX  PX    PX     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLD1 PD    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLD2 PD    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLD3 PD    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLD4 PD    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLD5 PD    PD     VSS   VSS   sg13_lv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 .ends tisra_load

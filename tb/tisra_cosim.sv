@@ -1,14 +1,11 @@
 // ============================================================================
-// tisra_cosim.sv : logic plus bench sequencer for the co-simulated benches
+// tisra_cosim.sv : logic with bench monitor for co-simulated benches
 // ============================================================================
 `timescale 1ns/1ps
 
-// The monitor only decides when a transient may stop and when the replica
-// is stepped, 24 periods after the code last left a 1 LSB band.  Every figure is taken from the pins by the measurement code.
 module tisra_cosim #(
-    parameter int SETTLE_PERIODS = 24,
-    parameter int MAX_PERIODS    = 144,
-    parameter int STEP_PERIODS   = 6
+    parameter int MAX_PERIODS  = 144,
+    parameter int STEP_PERIODS = 6
 ) (
     input  logic        ref_clk,
     input  logic        sample_clk,
@@ -30,37 +27,63 @@ module tisra_cosim #(
 
     tisra_logic logic_top (.*);
 
-    int         periods, quiet, stepped;
-    logic [4:0] last_code;
-    logic       started;
+    // ------------------------------------------------------------------------
+    // Edges the logic saw, counted per reference period
+    // ------------------------------------------------------------------------
+    // The counts come from the logic's own inputs, after the co-simulation
+    // bridges, because d_cosim can deliver an edge late or drop a short level
+    // when ngspice rejects a step that Icarus has already taken.
+    int sample_edges, dco_edges;
+    int last_error;
 
     initial begin
+        sample_edges = 0;
+        dco_edges    = 0;
+        last_error   = 0;
+    end
+
+    always @(posedge sample_clk) begin
+        sample_edges = sample_edges + 1;
+        if (logic_top.tick && logic_top.track) last_error = logic_top.error;
+    end
+
+    always @(posedge dco_clk) dco_edges = dco_edges + 1;
+
+    // ------------------------------------------------------------------------
+    // Period log and stop rule
+    // ------------------------------------------------------------------------
+    // One line a reference period from the release of RST_N, or of PD after a
+    // restore. The replica is stepped at the first reference edge after
+    // LOCKED rises, or after MAX_PERIODS for the record, and the run ends
+    // STEP_PERIODS later.
+    int   log_file, periods, stepped;
+    logic started;
+
+    initial begin
+        log_file = $fopen("monitor.txt", "w");
+        $fdisplay(log_file, "# period time_ns sample_edges dco_edges code acc error locked step");
+        $fflush(log_file);
         periods  = 0;
-        quiet    = 0;
         stepped  = 0;
         started  = 0;
         rep_step = 0;
         done     = 0;
     end
 
-    // counting starts at the first reference edge with PD and reset low
     always @(posedge ref_clk) begin
-        if (!started) begin
-            started   = rst_n && !pd;
-            last_code = code;
-        end else begin
+        if (started) begin
             periods = periods + 1;
-            // the code counts as still once it stays within 1 LSB
-            if (!logic_top.sequencer.track || code > last_code + 1 || code + 1 < last_code) begin
-                quiet     = 0;
-                last_code = code;
-            end else begin
-                quiet = quiet + 1;
-            end
-            if (!rep_step && (quiet >= SETTLE_PERIODS || periods >= MAX_PERIODS)) rep_step = 1;
-            else if (rep_step && stepped < STEP_PERIODS) stepped = stepped + 1;
+            $fdisplay(log_file, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d", periods, $realtime, sample_edges,
+                      dco_edges, code, acc, last_error, locked, rep_step);
+            $fflush(log_file);
+            if (rep_step) stepped = stepped + 1;
+            else if (locked || periods >= MAX_PERIODS) rep_step = 1;
             if (stepped == STEP_PERIODS) done = 1;
+        end else begin
+            started = rst_n && !pd;
         end
+        sample_edges = 0;
+        dco_edges    = 0;
     end
 
 endmodule
