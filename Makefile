@@ -34,10 +34,10 @@ spice/tisra_lock.sp: spice/gen_tisra_lock.py
 # Lock bench at tt, and the project's tests
 # ----------------------------------------------------------------------------
 lock: all
-	signoff sim $(CONFIG) lock --corner tt
+	signoff sim $(CONFIG) lock --corner tt --samples 0
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m unittest discover -s tests -v
 
 clean:
 	rm -rf $(BUILD)

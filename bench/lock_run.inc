@@ -13,5 +13,5 @@ eprvcd xlogic.ref_clk xlogic.dco_clk xlogic.step_d xlogic.locked
 + xlogic.c0 xlogic.c1 xlogic.c2 xlogic.c3 xlogic.c4
 + xlogic.a0 xlogic.a1 xlogic.a2 xlogic.a3 xlogic.a4 xlogic.a5 xlogic.a6 xlogic.a7 xlogic.a8 xlogic.a9 > logic.vcd
 wrdata replica.txt v(rep_outp) v(rep_outn)
-rusage totcputime
+rusage time
 .endc

@@ -74,6 +74,7 @@ def main():
     stimulus = (BENCH / "cold_start.inc").read_text()
     run(out / "lock", lock_temp, stimulus)
     print(f"lock_time_reversals = {measure.time_reversals(out / 'lock' / 'run.log')}")
+    print(f"lock_cpu_s = {measure.cpu_seconds(out / 'lock' / 'run.log'):.1f}")
     locked = measure.lock_figures(out / "lock", 200e-9)
     if "loop_dead" in locked:
         raise measure.MeasureError(f"the lock at {lock_temp:g} C did not lock: {locked['loop_dead']}")
@@ -83,6 +84,7 @@ def main():
     print(f"lock_cycles = {locked['cycles']}")
     run(out / "relock", relock_temp, restore_stimulus(locked["acc"]))
     print(f"relock_time_reversals = {measure.time_reversals(out / 'relock' / 'run.log')}")
+    print(f"relock_cpu_s = {measure.cpu_seconds(out / 'relock' / 'run.log'):.1f}")
     print(measure.accumulator_trace(out / "relock"))
     relocked = measure.lock_figures(out / "relock", PD_FALL)
     if "loop_dead" in relocked:

@@ -28,6 +28,10 @@ POLE_HZ = 500e3
 LAST_PERIODS = 16
 MAX_ERROR = 2
 ACC_RAILS = (0, 1023)
+VREFP = 0.78
+VREFN = 0.42
+SAMPLE_EDGES = 32
+MONITOR_COLUMNS = ("period", "time_ns", "sample_edges", "dco_edges", "code", "acc", "error", "locked", "step")
 
 
 class MeasureError(Exception):
@@ -184,8 +188,15 @@ def lock_cycles(codes, release):
     return max(index, release)
 
 
-def pole_fit(rows, step_time):
-    """(tau in s, pole error in %) from the differential step of the replica."""
+def pole_fit(rows, step_time, window=None):
+    """(tau in s, pole error in %) from the differential step of the replica.
+
+    window gives the two shares of the step between which tau is fitted. By
+    default it is the span that the DCO's ramp crosses, P from VREFN to VREFP
+    with N opposite, which is VREFN/VH to VREFP/VH of a step from -VH to +VH.
+    The comparator loads are nonlinear, so a fit over any other span would
+    judge the replica on a capacitance that the DCO never sees.
+    """
     before = [row for row in rows if row[0] <= step_time]
     after = [row for row in rows if row[0] > step_time]
     if len(before) < 2 or len(after) < 3:
@@ -195,6 +206,13 @@ def pole_fit(rows, step_time):
     swing = final - start
     if abs(swing) < 0.1:
         raise MeasureError(f"the replica output moved only {swing:.3g} V")
+    if window is None:
+        if abs(swing) <= 2 * VREFP:
+            raise MeasureError(f"the replica step of {swing:.3g} V does not span the DCO's window")
+        window = (2 * VREFN / abs(swing), 2 * VREFP / abs(swing))
+    low, high = window
+    if not 0 < low < high < 1:
+        raise MeasureError(f"the fit window {low:.3g} to {high:.3g} is not inside the step")
 
     def crossing(share):
         level = start + share * swing
@@ -206,32 +224,53 @@ def pole_fit(rows, step_time):
             previous = row
         raise MeasureError(f"the replica output never reached {share:.0%} of its step")
 
-    t10, t90 = crossing(0.1), crossing(0.9)
     settle = after[-1][0] - step_time
-    tau = (t90 - t10) / math.log(9)
+    tau = (crossing(high) - crossing(low)) / math.log((1 - low) / (1 - high))
     if settle < 6 * tau:
         raise MeasureError(f"the replica was watched for only {settle / tau:.2g} time constants")
     return tau, (1 / (2 * math.pi * tau) / POLE_HZ - 1) * 100
 
 
-def rising_crossings(rows, level):
-    """Times where the first trace of the rows rises through level, interpolated."""
+# ----------------------------------------------------------------------------
+# DCO codes
+# ----------------------------------------------------------------------------
+CODES = 32
+DRIVE_SETTLED = 1e-3
+# The tap selects reach the array through the gate inverters a few ns after the
+# bench's edge, so a period must start this much later to count for the new code.
+SELECT_DELAY = 10e-9
+
+
+def rising_crossings(rows, level, column=1):
+    """Times where one trace of the rows rises through level, interpolated."""
     times = []
     for previous, row in zip(rows, rows[1:]):
-        if previous[1] < level <= row[1]:
-            times.append(previous[0] + (row[0] - previous[0]) * (level - previous[1]) / (row[1] - previous[1]))
+        if previous[column] < level <= row[column]:
+            times.append(previous[0] + (row[0] - previous[0]) * (level - previous[column]) / (row[column] - previous[column]))
     return times
 
 
-def code_periods(edges, window, codes=32):
-    """The last whole period in each code's window, in s."""
-    periods = []
-    for code in range(codes):
-        inside = [edge for edge in edges if code * window < edge <= (code + 1) * window]
-        if len(inside) < 3:
-            raise MeasureError(f"code {code}: {len(inside)} DCO_CLK edges in its window, at least 3 needed")
-        periods.append(inside[-1] - inside[-2])
-    return periods
+def whole_periods(edges, start, stop):
+    """(begin, end) of each period that starts after start and ends by stop."""
+    return [(begin, end) for begin, end in zip(edges, edges[1:]) if begin >= start + SELECT_DELAY and end <= stop]
+
+
+def window_period(edges, start, stop, name="the window"):
+    """Mean of the whole periods that start after start and end by stop, at least two."""
+    inside = whole_periods(edges, start, stop)
+    if len(inside) < 2:
+        raise MeasureError(f"{name}: {len(inside)} whole DCO_CLK periods after its change, at least 2 needed")
+    return (inside[-1][1] - inside[0][0]) / len(inside)
+
+
+def code_periods(edges, changes):
+    """Period of each code, in s, code n holding from changes[n] to changes[n + 1].
+
+    Only whole periods that start after the change count. Their mean divides
+    by their number the error of an edge that the time step places late or
+    early.
+    """
+    return [window_period(edges, begin, end, f"code {code}") for code, (begin, end) in enumerate(zip(changes, changes[1:]))]
 
 
 def smallest_step(periods):
@@ -242,42 +281,198 @@ def smallest_step(periods):
     return min(steps)
 
 
+def period_mean(rows, begin, end, column=1):
+    """Mean of one trace from begin to end, by the trapezoid rule."""
+    def at(time):
+        for previous, row in zip(rows, rows[1:]):
+            if previous[0] <= time <= row[0]:
+                if row[0] == previous[0]:
+                    return row[column]
+                return previous[column] + (row[column] - previous[column]) * (time - previous[0]) / (row[0] - previous[0])
+        raise MeasureError(f"the trace does not reach {time:.4g} s")
+
+    points = [(begin, at(begin))] + [(row[0], row[column]) for row in rows if begin < row[0] < end] + [(end, at(end))]
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (end - begin)
+
+
+def read_sweep(path):
+    """(settle, first, growth, codes) from the line 'settle S first W growth G codes N order interleaved'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no sweep file {path}")
+    words = path.read_text(errors="replace").split()
+    if len(words) != 10 or words[0::2] != ["settle", "first", "growth", "codes", "order"] or words[9] != "interleaved":
+        raise MeasureError(f"{path} is not 'settle S first W growth G codes N order interleaved'")
+    try:
+        settle, first, growth, codes = float(words[1]), float(words[3]), float(words[5]), int(words[7])
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not (settle > 0 and first > 0 and growth >= 1 and codes > 0):
+        raise MeasureError(f"{path} holds an impossible sweep")
+    return settle, first, growth, codes
+
+
+def sweep_windows(settle, first, growth, codes):
+    """(code, start, end) of each window in time order, the closing window of code 0 last.
+
+    The even codes are swept up and the odd codes down, so no step exceeds two
+    codes and the sweep ends next to code 0. Code n holds for first growth**n.
+    """
+    windows, start = [], settle
+    for code in list(range(0, codes, 2)) + list(range(codes - 1 - codes % 2, 0, -2)) + [0]:
+        windows.append((code, start, start + first * growth ** code))
+        start = windows[-1][2]
+    return windows
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def codes_figures(folder, window=2.6e-6):
-    rows = read_table(Path(folder) / "dco_clk.txt", 1)
-    high = max(row[1] for row in rows)
+def codes_figures(folder):
+    settle, first, growth, codes = read_sweep(Path(folder) / "dco_codes_sweep.txt")
+    if codes != CODES:
+        raise MeasureError(f"the sweep covers {codes} codes, not {CODES}")
+    windows = sweep_windows(settle, first, growth, codes)
+    end = windows[-1][2]
+    rows = read_table(Path(folder) / "dco_codes.txt", 2)
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise MeasureError("the DCO trace holds a value that is not finite")
+    if abs(rows[-1][0] - end) > 1e-9:
+        raise MeasureError(f"the DCO trace ends at {rows[-1][0]:.6g} s, the sweep at {end:.6g} s")
+    high = max(row[2] for row in rows)
     if high < 0.5:
         raise MeasureError(f"DCO_CLK never rose above {high:.3g} V")
-    periods = code_periods(rising_crossings(rows, high / 2), window)
+    edges = rising_crossings(rows, high / 2, column=2)
+
+    # VH ripples with the DCO, so its level is a mean over a whole period. The
+    # closing window returns to code 0 from code 1 at the end of the sweep,
+    # which gives the level that VH settles to under the first window's load.
+    before = [(begin, stop) for begin, stop in zip(edges, edges[1:]) if stop <= settle]
+    closing = whole_periods(edges, *windows[-1][1:])
+    if not before or not closing:
+        raise MeasureError("no whole DCO_CLK period before the sweep or in its closing window")
+    start_level, settled = period_mean(rows, *before[-1]), period_mean(rows, *closing[-1])
+    if abs(start_level - settled) > DRIVE_SETTLED:
+        raise MeasureError(f"VH was {(start_level - settled) * 1e3:+.2f} mV from its settled {settled:.4f} V "
+                           f"when the sweep began, more than {DRIVE_SETTLED * 1e3:.0f} mV")
+
+    measured = {code: window_period(edges, start, stop, f"code {code}") for code, start, stop in windows[:-1]}
+    periods = [measured[code] for code in range(codes)]
     step, code = smallest_step(periods)
     figures = {f"period_ns_{index}": period * 1e9 for index, period in enumerate(periods)}
     return figures | {"min_step_ns": step * 1e9, "min_step_code": code,
-                      "gain_pct_per_code": ((periods[-1] / periods[0]) ** (1 / 31) - 1) * 100}
+                      "gain_pct_per_code": ((periods[-1] / periods[0]) ** (1 / (codes - 1)) - 1) * 100,
+                      "period_ns_0_closing": window_period(edges, *windows[-1][1:], "closing window") * 1e9,
+                      "vh_settled_v": settled, "vh_start_error_mv": (start_level - settled) * 1e3}
 
 
 def lock_figures(folder, start=0.0):
-    vcd = read_vcd(Path(folder) / "logic.vcd")
-    for name in ("ref_clk", "dco_clk", "step_d"):
+    """Figures of a lock run, or {"loop_dead": why} when the loop did not lock."""
+    folder = Path(folder)
+    vcd = read_vcd(folder / "logic.vcd")
+    for name in ("ref_clk", "dco_clk", "step_d", "locked"):
         if name not in vcd:
             raise MeasureError(f"the trace has no {name}")
     steps = rising_edges(vcd["step_d"])
     if not steps:
         raise MeasureError("the replica was never stepped")
     step = steps[0]
-    ref_edges = [edge for edge in rising_edges(vcd["ref_clk"]) if start < edge <= step]
+    all_ref = [edge for edge in rising_edges(vcd["ref_clk"]) if start < edge]
+    ref_edges = [edge for edge in all_ref if edge <= step]
     dco_edges = [edge for edge in rising_edges(vcd["dco_clk"]) if edge <= step + REF_PERIOD / 2]
     acc_last = bus_at(vcd, "a", 10, step)
     why = loop_ran(ref_edges, dco_edges, acc_last)
     if why:
         return {"loop_dead": why}
-    codes = [bus_at(vcd, "c", 5, edge) for edge in ref_edges]
+    locked = [edge for edge in rising_edges(vcd["locked"]) if start < edge <= step]
+    if not locked:
+        return {"loop_dead": f"LOCKED did not rise in {len(ref_edges)} periods"}
     release = release_index(ref_edges, dco_edges)
-    tau, error = pole_fit(read_table(Path(folder) / "replica.txt", 2), step)
-    return {"cycles": lock_cycles(codes, release), "code": codes[-1], "acc": acc_last,
-            "release": release, "tau_ns": tau * 1e9, "pole_error_pct": error,
-            "periods": len(ref_edges)}
+    monitor_counts(read_monitor(folder / "monitor.txt"), ref_edges[release])
+
+    # the judged code must hold while the replica settles
+    code = bus_at(vcd, "c", 5, step)
+    for edge in all_ref[len(ref_edges):]:
+        later = bus_at(vcd, "c", 5, edge)
+        if later != code:
+            raise MeasureError(f"the filter code moved from {code} to {later} at {edge:.4g} s, "
+                               "while the replica settled")
+
+    codes = [bus_at(vcd, "c", 5, edge) for edge in ref_edges]
+    window_start = sum(edge < locked[0] for edge in ref_edges) - LAST_PERIODS
+    tau, error = pole_fit(read_table(folder / "replica.txt", 2), step)
+    return {"cycles": max(lock_cycles(codes, release), window_start), "code": code, "acc": acc_last,
+            "release": release, "locked_period": window_start + LAST_PERIODS - 1, "tau_ns": tau * 1e9,
+            "pole_error_pct": error, "periods": len(ref_edges)}
+
+
+def read_monitor(path):
+    """Rows of the bench monitor's period log as dicts of ints (time_ns a float)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no monitor log {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split()[1:] != list(MONITOR_COLUMNS):
+        raise MeasureError(f"{path} has no monitor header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(MONITOR_COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(MONITOR_COLUMNS)}")
+        try:
+            row = {name: float(word) if name == "time_ns" else int(word) for name, word in zip(MONITOR_COLUMNS, words)}
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} logs no period")
+    return rows
+
+
+def monitor_counts(rows, release_time):
+    """Raise unless the logic saw every sampling edge, and the DCO ran after its release.
+
+    While acquiring, a DCO up to 1.6 times slower than the reference skips a
+    reference period now and then, so the DCO counts as stopped only when two
+    periods in a row after the release hold no DCO_CLK edge.
+    """
+    silent = 0
+    for row in rows:
+        if row["sample_edges"] != SAMPLE_EDGES:
+            raise MeasureError(f"the logic saw {row['sample_edges']} SAMPLE_CLK edges in period {row['period']}, "
+                               f"not {SAMPLE_EDGES}")
+        if row["time_ns"] * 1e-9 <= release_time + 1.5 * REF_PERIOD:
+            continue
+        silent = silent + 1 if row["dco_edges"] == 0 else 0
+        if silent == 2:
+            raise MeasureError(f"the logic saw no DCO_CLK edge in periods {row['period'] - 1} and {row['period']}, "
+                               "after the release")
+
+
+def cpu_seconds(path):
+    """The analysis CPU time that 'rusage time' wrote into an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no ngspice log {path}")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", path.read_text(errors="replace"))
+    if not found:
+        raise MeasureError(f"{path} holds no analysis time")
+    return float(found[-1])
+
+
+def time_reversals(path):
+    """Count of d_cosim's 'time reversal' lines in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no ngspice log {path}")
+    return sum("time reversal" in line for line in path.read_text(errors="replace").splitlines())
+
+
+def accumulator_trace(folder):
+    """A in LSB at every period of the monitor log, as one line of text."""
+    rows = read_monitor(Path(folder) / "monitor.txt")
+    return "accumulator by period: " + " ".join(f"{row['acc'] / 32:.2f}" for row in rows)
 
 
 def main(argv):
@@ -286,13 +481,19 @@ def main(argv):
         return 2
     try:
         start = float(argv[3]) if len(argv) == 4 else 0.0
-        figures = codes_figures(argv[2]) if argv[1] == "codes" else lock_figures(argv[2], start)
+        if argv[1] == "codes":
+            figures = codes_figures(argv[2])
+        else:
+            figures = lock_figures(argv[2], start)
+            print(accumulator_trace(argv[2]))
+            figures["time_reversals"] = time_reversals(Path(argv[2]) / "run.log")
+            figures["cpu_s"] = cpu_seconds(Path(argv[2]) / "run.log")
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1
     if "loop_dead" in figures:
-        print(f"the loop did not run: {figures['loop_dead']}")
-        return 0
+        print(f"the loop did not lock: {figures.pop('loop_dead')}")
+        figures = {name: value for name, value in figures.items() if name in ("time_reversals", "cpu_s")}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

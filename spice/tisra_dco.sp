@@ -34,6 +34,13 @@ XCN P VREFP UP_TRIP   BIAS_N EN VDDA VSS tisra_comp_n
 XCP P VREFN DOWN_TRIP BIAS_P EN VDDA VSS tisra_comp_p
 XL  N VREFP VREFN BIAS_N BIAS_P VDDA VSS tisra_load
 
-* control on the switched rail, so it leaks nothing in power-down
-XCTL UP_TRIP DOWN_TRIP DCO_EN DIR DRIVE_EN DCO_CLK VDDS VSS tisra_dco_ctl
+* control on VDDA
+* The latch regenerates at every reversal. Fed from VDDS through the header,
+* it stopped ngspice with a time step too small about once every 20 us, with
+* or without decoupling on VDDS, so it sits on VDDA with the bridge logic.
+XCTL UP_TRIP DOWN_TRIP DCO_EN DIR DRIVE_EN DCO_CLK VDDA VSS tisra_dco_ctl
+
+* wire loads, comparator outputs to the control
+XW1 UP_TRIP   VSS cparasitic c=5f
+XW2 DOWN_TRIP VSS cparasitic c=5f
 .ends tisra_dco

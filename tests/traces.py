@@ -1,0 +1,153 @@
+# ============================================================================
+# traces.py : synthetic bench output for the tests
+# ============================================================================
+import bisect
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import tisra_measure as measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+TAU = 1 / (2 * math.pi * 500e3)
+
+
+# ----------------------------------------------------------------------------
+# Test case with a scratch folder
+# ----------------------------------------------------------------------------
+class TraceCase(unittest.TestCase):
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.folder = Path(scratch.name)
+
+    def assertApprox(self, actual, expected, rel=1e-6, abs=1e-12):
+        """Element by element, within rel of expected or abs, whichever is larger."""
+        if isinstance(expected, (list, tuple)):
+            self.assertIsInstance(actual, (list, tuple))
+            self.assertEqual(len(actual), len(expected), f"{actual} against {expected}")
+            for got, wanted in zip(actual, expected):
+                self.assertApprox(got, wanted, rel, abs)
+            return
+        tolerance = max(rel * math.fabs(expected), abs)
+        self.assertLessEqual(math.fabs(actual - expected), tolerance, f"{actual} is not {expected} +- {tolerance:.3g}")
+
+
+# ----------------------------------------------------------------------------
+# Logic traces
+# ----------------------------------------------------------------------------
+def write_vcd(path, signals):
+    """signals: {name: [(time in ps, '0' or '1'), ...]}"""
+    codes = {name: chr(33 + index) for index, name in enumerate(signals)}
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[name]} xlogic.{name} $end" for name in signals]
+    lines += ["$enddefinitions $end", "$dumpvars"]
+    events = sorted((time, codes[name], value) for name, changes in signals.items() for time, value in changes)
+    now = None
+    for time, code, value in events:
+        if time != now:
+            lines.append(f"#{time}")
+            now = time
+        lines.append(f"{value}{code}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def clock(period_ps, count, start_ps=0, high_ps=None):
+    high_ps = high_ps or period_ps // 2
+    changes = [(0, "0")]
+    for index in range(count):
+        edge = start_ps + index * period_ps
+        changes += [(edge, "1"), (edge + high_ps, "0")]
+    return changes
+
+
+def constant_bus(prefix, width, value):
+    return {f"{prefix}{bit}": [(0, "1" if value >> bit & 1 else "0")] for bit in range(width)}
+
+
+# ----------------------------------------------------------------------------
+# Analog tables
+# ----------------------------------------------------------------------------
+def step_rows(tau, step_time, swing=2.0, stop=8e-6, points=4000):
+    rows = []
+    for index in range(points + 1):
+        time = stop * index / points
+        shape = 0.0 if time <= step_time else 1 - math.exp(-(time - step_time) / tau)
+        outp = 0.5 - swing / 4 + swing / 2 * shape
+        rows.append((time, outp, 1.0 - outp))
+    return rows
+
+
+def write_rows(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def dco_rows(periods, settle, first, growth, drift=0.0, drift_tau=2.2e-6, ripple=5e-3, step=4e-9, high=1.2, duty=0.45):
+    """Rows of (time, VH, DCO_CLK) as the DCO codes bench writes them.
+
+    Code 0 runs until settle. The even codes then follow upwards and the odd
+    codes downwards, code k for first growth**k, and code 0 returns for a
+    closing window of first. The DCO's phase advances at the rate of the code
+    in force, so a period that straddles a change mixes both codes. VH carries
+    a triangular ripple locked to the DCO (zero mean over a period) and is
+    drift low at settle, recovering with drift_tau.
+    """
+    order = list(range(0, len(periods), 2)) + list(range(len(periods) - 1, 0, -2)) + [0]
+    changes = [settle]
+    for code in order:
+        changes.append(changes[-1] + first * growth ** code)
+    end = changes[-1]
+
+    def code_at(time):
+        index = bisect.bisect_right(changes, time) - 1
+        return order[index] if 0 <= index < len(order) else 0
+
+    rises, time = [], 100e-9
+    while time < end:
+        rises.append(time)
+        remaining = 1.0
+        while remaining > 0:
+            period = periods[code_at(time)]
+            later = bisect.bisect_right(changes, time)
+            boundary = changes[later] if later < len(changes) else math.inf
+            if (boundary - time) / period >= remaining:
+                time += remaining * period
+                remaining = 0
+            else:
+                remaining -= (boundary - time) / period
+                time = boundary
+
+    corners = [(0.0, 0.0)]
+    for rise, after in zip(rises, rises[1:] + [math.inf]):
+        fall = rise + duty * periods[code_at(rise)]
+        corners += [(rise - 0.5e-9, 0.0), (rise + 0.5e-9, high)]
+        if fall + 0.5e-9 < after - 0.5e-9:
+            corners += [(fall - 0.5e-9, high), (fall + 0.5e-9, 0.0)]
+    corner_times = [corner[0] for corner in corners]
+
+    def clock_at(time):
+        index = bisect.bisect_right(corner_times, time) - 1
+        if index + 1 >= len(corners):
+            return corners[index][1]
+        (start, low), (stop, top) = corners[index], corners[index + 1]
+        return low + (top - low) * (time - start) / (stop - start)
+
+    def drive_at(time):
+        index = bisect.bisect_right(rises, time) - 1
+        if index < 0 or index + 1 >= len(rises):
+            phase = 0.0
+        else:
+            phase = (time - rises[index]) / (rises[index + 1] - rises[index])
+        level = 1.0 - drift * math.exp(-max(time - settle, -drift_tau) / drift_tau)
+        return level + ripple * (1 - 2 * abs(2 * phase - 1))
+
+    grid = [index * step for index in range(math.ceil(end / step))] + [end]
+    times = sorted(set(grid) | {corner[0] for corner in corners[1:] if 0 < corner[0] < end})
+    return [(time, drive_at(time), clock_at(time)) for time in times]
+
+
+def write_sweep(path, settle, first, growth, codes=32):
+    path.write_text(f"settle {settle:.6E} first {first:.6E} growth {growth:.6g} codes {codes} order interleaved\n")
