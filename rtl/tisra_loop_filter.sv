@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_loop_filter #(
-    parameter int OFFSET = 70            // filter code offset in 1/32 LSB
+    parameter int OFFSET = 146           // filter code offset in 1/32 LSB
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -73,12 +73,23 @@ module tisra_loop_filter #(
     assign dco_sum   = 8'(dco_value >>> 5) + $signed({7'd0, sigma_sum[5]});
 
     // ------------------------------------------------------------------------
-    // Filter code: round(A + OFFSET), saturated so it never wraps
+    // Filter code: round(A + OFFSET) with hysteresis, saturated
     // ------------------------------------------------------------------------
+    // Once locked, A wanders by up to about 0.3 LSB in the PFD's dead zone, so a
+    // plain rounding toggles the filters between two codes. The code therefore
+    // moves only when A + OFFSET leaves its present code by more than HOLD.
+    localparam int HOLD = 20;            // 0.625 LSB in 1/32 LSB
+
     function automatic logic [4:0] rounded(input logic [9:0] value);
         logic signed [12:0] sum;
         sum = $signed({3'b000, value}) + 13'(OFFSET) + 13'sd16;
         return sum < 0 ? 5'd0 : sum >= 13'sd1024 ? 5'd31 : sum[9:5];
+    endfunction
+
+    function automatic logic [4:0] held(input logic [9:0] value, input logic [4:0] present);
+        logic signed [12:0] distance;
+        distance = $signed({3'b000, value}) + 13'(OFFSET) - $signed({3'b000, present, 5'd0});
+        return distance > 13'(HOLD) || distance < -13'(HOLD) ? rounded(value) : present;
     endfunction
 
     always_ff @(posedge filter_clk or negedge rst_n)
@@ -96,7 +107,7 @@ module tisra_loop_filter #(
             acc         <= acc_next;
             sigma       <= sigma_sum[4:0];
             dco_code    <= dco_sum < 0 ? 5'd0 : dco_sum > 31 ? 5'd31 : dco_sum[4:0];
-            filter_code <= rounded(acc_next);
+            filter_code <= held(acc_next, filter_code);
         end
 
 endmodule
