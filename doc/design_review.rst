@@ -182,9 +182,13 @@ the corners are marked "not yet run" and stand in the pending list.
        "timestep too small" at any maximum step above 0.5 ns, in dco_codes and
        in the whole lock deck.
      - critical
-     - Two-stage comparators with no cross-coupled load and no latch.
-     - dco_codes at tt, slow and fast with a 4 ns maximum step; the lock
-       bench at tt.
+     - Two-stage comparators with no cross-coupled load and no latch. The
+       remaining stops came from the direction latch, fed from the switched
+       rail and by slow comparator edges. It now runs from VDDA behind a kit
+       buffer on each comparator output.
+     - dco_codes at tt, slow and fast with a 4 ns maximum step, and the lock
+       bench at each corner. tt and fast run through. At slow both still stop
+       with "Timestep too small", which stands in the pending list.
    * - L4
      - dco_codes started code 0 together with EN while VH was still 23 mV low,
        which stretched code 0 by about 4 % and read as a false non-monotonic
@@ -261,7 +265,9 @@ the corners are marked "not yet run" and stand in the pending list.
        with Kp = 1 and Ki = 1/4, then tracks with Kp = 1/2 and Ki = 1/16,
        which keeps the loop poles below 0.9 a period over a DCO gain of 1.5 %
        to 2.4 % per code. LOCKED restarts its 16-period window as soon as A
-       leaves 7/32 LSB of the window's start. OFFSET is set from a completed
-       lock at tt.
+       leaves 7/32 LSB of the window's start. In the PFD's dead zone A still
+       wanders by up to 0.6 LSB, so the filter code moves only when A + OFFSET
+       leaves it by more than 0.625 LSB. OFFSET is 146/32 LSB, set from
+       completed locks at tt.
      - The lock bench, with the accumulator trace printed beside the
        figures.

@@ -34,7 +34,4 @@ corner, too long for CI as it stands.
 
 ## Fix
 
-Open. The comparator stages need less positive feedback (or none), so that
-the trip is an edge the step control can follow, or the benches need a
-maximum step near 0.5 ns and a shorter sweep. Either change must be checked at
-all three corners before the rows leave the pending list.
+The comparators became two-stage circuits without cross-coupled loads, the SAMPLE_CLK pin lost its kit buffer, and the maximum step became 4 ns. That was not enough on its own. The remaining stops came from the direction latch on the switched rail (see the note "DCO control on the switched rail") and from slow comparator edges into the latch (see the note "DCO latch fed by a slow comparator edge"). With both mended, the lock bench at tt ran to the end in 447 CPU seconds. At the slow corner the DCO and lock transients still stop with "Timestep too small" after 12 us to 29 us, and that case is open.
