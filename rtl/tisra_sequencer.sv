@@ -22,10 +22,10 @@ module tisra_sequencer (
     output logic              locked
 );
 
-    localparam int WARM_PERIODS  = 4;
-    localparam int WARM_EDGES    = 4;
-    localparam int HALT_PERIODS  = 2;
-    localparam int LOCK_PERIODS  = 16;
+    localparam int WARM_PERIODS    = 4;
+    localparam int WARM_EDGES      = 4;
+    localparam int HALT_PERIODS    = 2;
+    localparam int LOCK_PERIODS    = 16;
     localparam int ACQUIRE_PERIODS = 8;
 
     typedef enum logic [1:0] {OFF, WARM, HALT, RUN} state_t;
