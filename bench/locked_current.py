@@ -35,8 +35,8 @@ LOAD_PULSE = (400e-9, 600e-9)
 PD_FALL = 800e-9
 TRACK_PERIODS = 16
 LOGIC_PERIODS = 2
-# warm-up and halt take 6 or 7 periods after PD falls
-LATEST_RELEASE = 9
+# the loop is released 8 or 9 reference edges after PD falls
+LATEST_RELEASE = 10
 
 # ----------------------------------------------------------------------------
 # Logic run
@@ -47,9 +47,10 @@ OUTPUT_LOAD = "20f"
 # KLU halves the cost of each iteration.
 LOGIC_OPTIONS = "klu chgtol=1e-12"
 # The logic run stops now and then with a timestep too small at one of the
-# first SAMPLE_CLK edges after a DCO_CLK edge, at any setting tried, and the
-# time points decide where. A run that stops is repeated with the next step.
-LOGIC_STEPS = ("2n", "1.5n", "1n")
+# first SAMPLE_CLK edges after a DCO_CLK edge, at every setting tried, and
+# the time points decide where. A run that stops is repeated with the next
+# step. The 1 ns step costs most and ran through where 1.5 ns and 2 ns stopped.
+LOGIC_STEPS = ("1n", "1.5n", "2n")
 # eprvcd takes at most 93 nodes
 EPRVCD_LIMIT = 60
 # The charge meters integrate each supply current with the simulator's own
@@ -214,7 +215,8 @@ def crossings(rows, column, level, rising=True):
     for earlier, later in zip(rows, rows[1:]):
         low, high = (earlier, later) if rising else (later, earlier)
         if low[column] < level <= high[column]:
-            times.append(earlier[0] + (later[0] - earlier[0]) * (level - earlier[column]) / (later[column] - earlier[column]))
+            share = (level - earlier[column]) / (later[column] - earlier[column])
+            times.append(earlier[0] + (later[0] - earlier[0]) * share)
     return times
 
 
@@ -365,8 +367,8 @@ def gate_netlist():
     header = next((line.split() for line in lines if line.lower().startswith(".subckt")), None)
     if not header:
         raise BenchError(f"{GATES} holds no subcircuit")
-    kit = {words[1]: words[2:] for words in (line.split() for line in spice_lines((KIT / "spice/sg13g2_stdcell.spice").read_text()))
-           if words[0].lower() == ".subckt"}
+    cells = spice_lines((KIT / "spice/sg13g2_stdcell.spice").read_text())
+    kit = {words[1]: words[2:] for words in map(str.split, cells) if words[0].lower() == ".subckt"}
     instances = []
     for line in lines:
         words = line.split()
@@ -393,7 +395,8 @@ def write_gate_verilog(path, module, ports, instances):
     for name, cell, pins in instances:
         if cell not in directions:
             raise BenchError(f"the kit has no Verilog model of {cell}")
-        connections = ", ".join(f".{pin}({verilog_identifier(net)})" for pin, net in pins.items() if pin in directions[cell])
+        connections = ", ".join(f".{pin}({verilog_identifier(net)})" for pin, net in pins.items()
+                                if pin in directions[cell])
         text.append(f"    {cell} {verilog_identifier(name)} ({connections});")
     text.append("endmodule")
     path.write_text("\n".join(text) + "\n")
@@ -428,7 +431,8 @@ def replay(folder, module, ports, instances, traces, instants, state_time):
     text = ["`timescale 1ps/1ps", "module replay;"]
     text += [f"    reg {verilog_identifier(port)};" for port in inputs]
     text += [f"    wire {verilog_identifier(port)};" for port in outputs]
-    text.append(f"    {module} gates ({', '.join(f'.{verilog_identifier(port)}({verilog_identifier(port)})' for port in signals)});")
+    connections = ", ".join(f".{verilog_identifier(port)}({verilog_identifier(port)})" for port in signals)
+    text.append(f"    {module} gates ({connections});")
     text += ["    integer samples, state;", "", "    initial begin"]
     for delay, (_, port, value) in zip(delays([event[0] for event in events]), events):
         text.append(f"        #{delay} {verilog_identifier(port)} = 1'b{value};")
