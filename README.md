@@ -71,10 +71,11 @@ OPEN while rows stand in signoff/pending.
 | model_agreement, logic, flow | | not built | pending |
 
 The figures come from `signoff run signoff/tisra_lock.toml` inside `bash .ci/run`
-on a clean clone, with an empty HOME. The planted tap swap
-(tests/faults/swap_taps.patch) gave -6.0 ns at fast in an earlier run of the
-bench, but signoff counts no catch while dco_monotonic also fails without it
-at slow, so the fault stands in the pending list.
+on a clean clone, with an empty HOME. That run ended SIGNOFF FAIL on one item
+only, the planted tap swap (tests/faults/swap_taps.patch): it gave -6.0 ns at
+fast in an earlier run of the bench, but signoff counts no catch while
+dco_monotonic also fails without it at slow. The fault was then added to the
+pending list, as signoff asks; the whole run was not repeated after that.
 
 One lock run at tt (46 reference periods, LOCKED after 39) took 447 CPU s in
 `signoff sim signoff/tisra_lock.toml lock --corner tt --samples 0`, about
