@@ -24,8 +24,9 @@ VINJECT    SENSE    VH       dc 0 ac 1
 IINJECT    0        VH       dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* load, the two bridge paths with their caps
+* load, the bridges' mean current and their two paths with caps
 * ----------------------------------------------------------------------------
+ILOAD      VH       0        dc 5.7u
 XRDCO1     VH       DCO_MID  0        rppd w=0.5u l=154u
 XRDCO2     DCO_MID  DCO_CAP  0        rppd w=0.5u l=154u
 XCDCO      DCO_CAP  0        cap_cmim w=36.5u l=36.5u
@@ -37,7 +38,9 @@ XWIRE      VH       0        cparasitic c=5f
 .control
 op
 let vh_op = v(vh)
+let quiescent_ua = (-i(vdda) - 1e-6 - 5.7e-6) * 1e6
 echo "vh_v = $&vh_op"
+echo "quiescent_ua = $&quiescent_ua"
 
 * voltage injection
 ac dec 20 1 1g
@@ -47,6 +50,7 @@ let tv = -v(vh) / v(sense)
 alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 20 1 1g
+meas ac zout_ohm find vm(vh) at = 3.77e6
 let iy = -i(vinject)
 let ti = (1 - iy) / iy
 
@@ -63,5 +67,15 @@ let margin = 180 + phase_at_unity
 let unity_khz = unity / 1000
 echo "phase_margin_deg = $&margin"
 echo "unity_gain_khz = $&unity_khz"
+
+* power-down, bias and load off as the chip turns them off
+alter ven dc = 0
+alter ibias dc = 0
+alter iload dc = 0
+op
+let pd_vh = v(vh)
+let powerdown_na = -i(vdda) * 1e9
+echo "powerdown_vh_v = $&pd_vh"
+echo "powerdown_na = $&powerdown_na"
 .endc
 .end
