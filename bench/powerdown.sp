@@ -27,9 +27,20 @@ RAI8 ACC_IN8 0 1k
 RAI9 ACC_IN9 0 1k
 VBON BIAS_ON  0 0
 
+* direction latch state
+* Both trips are held low in power-down, so the latch keeps whatever state it
+* had, and an operating point found from nothing can leave it balanced at
+* mid-rail with 0.2 mA through the control and bridge cells. It starts high,
+* the state in which a halted DCO enters power-down.
+.ic v(xdut.xcore.xdco.dir)={vdd}
+
 .control
 save i(vdda) i(vddd) i(vibias)
++ v(xdut.xcore.xdco.p) v(xdut.xcore.xdco.n) v(xdut.xcore.xdco.dp) v(xdut.xcore.xdco.dn)
++ v(rep_outp) v(rep_outn) v(xdut.xcore.xrep.dp) v(xdut.xcore.xrep.dn) v(xdut.xcore.vh)
 tran 5n 3u 0 10n
+
+* supply currents over the last microsecond
 meas tran idda avg i(vdda) from=2u to=3u
 meas tran iddd avg i(vddd) from=2u to=3u
 meas tran ipin avg i(vibias) from=2u to=3u
@@ -37,5 +48,27 @@ let vdda_na = -idda * 1e9
 let vddd_na = -iddd * 1e9
 let ibias_pin_na = ipin * 1e9
 print vdda_na vddd_na ibias_pin_na
+
+* clamped nodes at the end of the run
+meas tran dco_p   find v(xdut.xcore.xdco.p)  at=3u
+meas tran dco_n   find v(xdut.xcore.xdco.n)  at=3u
+meas tran dco_dp  find v(xdut.xcore.xdco.dp) at=3u
+meas tran dco_dn  find v(xdut.xcore.xdco.dn) at=3u
+meas tran rep_p   find v(rep_outp)           at=3u
+meas tran rep_n   find v(rep_outn)           at=3u
+meas tran rep_dp  find v(xdut.xcore.xrep.dp) at=3u
+meas tran rep_dn  find v(xdut.xcore.xrep.dn) at=3u
+meas tran vh      find v(xdut.xcore.vh)      at=3u
+let dco_p_mv  = dco_p * 1e3
+let dco_n_mv  = dco_n * 1e3
+let dco_dp_mv = dco_dp * 1e3
+let dco_dn_mv = dco_dn * 1e3
+let rep_p_mv  = rep_p * 1e3
+let rep_n_mv  = rep_n * 1e3
+let rep_dp_mv = rep_dp * 1e3
+let rep_dn_mv = rep_dn * 1e3
+let vh_mv     = vh * 1e3
+print dco_p_mv dco_n_mv dco_dp_mv dco_dn_mv rep_p_mv rep_n_mv rep_dp_mv rep_dn_mv vh_mv
+rusage time
 .endc
 .end
