@@ -84,6 +84,7 @@ module tisra_logic #(
         .clk         (sample_clk),
         .rst_n       (rst_n),
         .ref_clk     (ref_clk),
+        .dco_clk     (dco_clk),
         .pd          (pd_sync[1]),
         .load        (load),
         .tick        (tick),

@@ -7,6 +7,7 @@ module tisra_sequencer (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              ref_clk,
+    input  logic              dco_clk,
     input  logic              pd,         // synchronised
     input  logic              load,       // accumulator restore
     input  logic              tick,
@@ -100,18 +101,29 @@ module tisra_sequencer (
     // ------------------------------------------------------------------------
     // DCO enable and PFD release on reference edges
     // ------------------------------------------------------------------------
-    // Both change on REF_CLK itself so that the first comparison is one whole
-    // DCO period against one reference period.  PD clears them at once.
-    assign pd_n = rst_n & ~pd;
+    // Both rise on REF_CLK itself so that the first comparison is one whole
+    // DCO period against one reference period. DCO_EN falls only at a falling
+    // DCO_CLK edge, the start of a falling half, because the DCO halts as soon
+    // as DIR is high with DCO_EN low: a DCO_EN that fell inside a rising half
+    // froze P part way up its ramp, and the first period after the release
+    // came out short by up to 200 ns. PD clears both at once.
+    logic enable_request, enable_hold;
+
+    assign pd_n   = rst_n & ~pd;
+    assign dco_en = enable_request | enable_hold;
 
     always_ff @(posedge ref_clk or negedge pd_n)
         if (!pd_n) begin
-            dco_en  <= 1'b0;
-            pfd_run <= 1'b0;
+            enable_request <= 1'b0;
+            pfd_run        <= 1'b0;
         end else begin
-            dco_en  <= release_request;
-            pfd_run <= run_request;
+            enable_request <= release_request;
+            pfd_run        <= run_request;
         end
+
+    always_ff @(negedge dco_clk or negedge pd_n)
+        if (!pd_n) enable_hold <= 1'b0;
+        else       enable_hold <= enable_request;
 
     // ------------------------------------------------------------------------
     // Lock flag
