@@ -55,5 +55,9 @@ ABOUT [ds31 ds30 ds29 ds28 ds27 ds26 ds25 ds24 ds23 ds22 ds21 ds20 ds19 ds18 ds1
 
 .model logic_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n
-.model tisra_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tisra_cosim.vvp"]
+* The output delay exceeds the 4 ns maximum step, so every change of the
+* logic's outputs is posted directly. With the default 1 ns, d_cosim cut the
+* step back to an output that Icarus had already passed, which printed a
+* "time reversal" error and could shrink the step without limit.
+.model tisra_logic_vvp d_cosim simulation="ivlng" delay=5n sim_args=["$ROOT/build/rtl/tisra_cosim.vvp"]
 .ends tisra_logic_cosim

@@ -175,8 +175,13 @@ the corners are marked "not yet run" and stand in the pending list.
        over ten mismatch samples, against 0.8 mV.
      - critical
      - Two-stage comparators with long, wide loads, every device counted.
-     - comp_offset bench over ten mismatch samples. The figure is not yet
-       met and stands in the pending list.
+       Three designs were tried: the present 16u/1u pair with 1u/1u mirror
+       units, a 40u/2u pair with 2u/2u loads (0.75 mV but 23 ns) and a
+       resistor-loaded first stage with a third stage (0.85 mV but 35 ns).
+       Neither alternative met both offset and delay, so the first stays.
+     - comp_offset bench over ten mismatch samples (2.68 mV and 2.57 mV)
+       and comp_delay at three corners. Both rows stand in the pending list
+       after three recorded attempts.
    * - L3
      - The regenerating second stage of the comparators stopped ngspice with
        "timestep too small" at any maximum step above 0.5 ns, in dco_codes and
@@ -212,8 +217,14 @@ the corners are marked "not yet run" and stand in the pending list.
      - Kickback of the reference-side gates moved VREFP by +1.0 mV and VREFN by
        -1.5 mV at the trips.
      - serious
-     - A local RC filter on each reference consumer.
-     - Not yet built; listed in the pending list.
+     - A local RC filter on each reference consumer. A 2 pF filter behind
+       50 kOhm at each comparator made the kick at the device larger (2 mV
+       to 5 mV), because the tail follows IN for tens of ns around the trip,
+       so the comparators take their references directly. The drive
+       amplifier has its own 400 kOhm and 1 pF filter.
+     - comp_delay prints the kick on REFP (0.19 mV) and REFN (-1.16 mV) at
+       tt. The remaining shift is systematic and enters OFFSET; its spread
+       over corners is judged with the corners.
    * - L7
      - The pole fit accepted a filter code that changed during the replica
        step.
@@ -224,13 +235,17 @@ the corners are marked "not yet run" and stand in the pending list.
    * - L8
      - VH decoupling of 200 pF, and 9 to 11 us for VH to settle within 1 mV.
      - serious
-     - A faster regulator with at most 20 pF.
-     - Not yet built; listed in the pending list.
+     - A flipped voltage follower inside a slow error-amplifier loop, with
+       20 pF on VH and a 1 MOhm divider.
+     - drive_settle at three corners: VH within 1 mV after 1.62 us to
+       1.87 us. Its DC level sits 1.2 mV to 7.5 mV above the divider's
+       ratio of VREFP, which stands in the pending list.
    * - L9
      - drive_loop loaded VH with RC branches that draw no DC current.
      - minor
      - Load VH with the bridges' mean current as well.
-     - Not yet run; listed in the pending list.
+     - drive_loop loads VH with 5.7 uA and the bridges' RC: 51.6, 64.3 and
+       62.0 degrees at tt, slow and fast.
    * - L10
      - `make test` failed on a fresh machine, because pytest was not
        installed.
@@ -241,7 +256,10 @@ the corners are marked "not yet run" and stand in the pending list.
      - In power-down P and N float, because every tap switch is off.
      - minor
      - Clamp P and N, or show by a run that they settle harmlessly.
-     - Not yet run; listed in the pending list.
+     - The powerdown bench prints P, N, DP, DN and VH of both networks
+       (1.3 mV on P and N at fast). Clamps on P and N were tried and
+       withdrawn, because dco_codes then read a false DCO_CLK pulse; the
+       power-down entered from a running DCO is not yet run.
    * - L12
      - The lock bench loaded REP_OUTP and REP_OUTN with 50 fF that P and N do
        not carry.

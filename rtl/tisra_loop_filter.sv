@@ -47,10 +47,11 @@ module tisra_loop_filter #(
     // ------------------------------------------------------------------------
     // PI gains, A in 1/32 code
     // ------------------------------------------------------------------------
-    // A cold start acquires with Kp = 1 code and Ki = 1/4 code per count, and
-    // tracks with Kp = 1/2 and Ki = 1/16. The code update reaches the DCO one
-    // period late, so Kp = 1 with Ki = 1/16 would leave a loop pole near 0.93 a
-    // period, and Ki = 1/4 would dither A by a quarter code once locked.
+    // Kp is 1 code per count. A cold start acquires with Ki = 1/4 code per
+    // count and then tracks with Ki = 1/32. A tracking Kp of 1/2 code moved
+    // the phase by less than the PFD's 15.6 ns dead zone, so e sat at one
+    // count for up to 14 periods and A swung by 0.9 LSB. With Kp = 1 and
+    // Ki = 1/32 A stays within 1/4 LSB at tt.
     logic               update, filter_clk;
     logic signed [11:0] acc_sum, dco_value;
     logic [9:0]         acc_next;
@@ -62,13 +63,13 @@ module tisra_loop_filter #(
 
     tisra_clock_gate filter_gate (.clk(clk), .enable(update | load), .gated_clk(filter_clk));
 
-    assign acc_sum  = $signed({2'b00, acc}) + (acquire ? 12'(8 * error) : 12'(2 * error));
+    assign acc_sum  = $signed({2'b00, acc}) + (acquire ? 12'(8 * error) : 12'(error));
     assign acc_next = acc_sum < 0 ? 10'd0 : acc_sum > 1023 ? 10'd1023 : acc_sum[9:0];
 
     // ------------------------------------------------------------------------
     // DCO code: A + Kp e through a first-order sigma-delta
     // ------------------------------------------------------------------------
-    assign dco_value = $signed({2'b00, acc_next}) + (acquire ? 12'(32 * error) : 12'(16 * error));
+    assign dco_value = $signed({2'b00, acc_next}) + 12'(32 * error);
     assign sigma_sum = {1'b0, sigma} + {1'b0, dco_value[4:0]};
     assign dco_sum   = 8'(dco_value >>> 5) + $signed({7'd0, sigma_sum[5]});
 
