@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_logic #(
-    parameter int OFFSET = 146
+    parameter int OFFSET = 158
 ) (
     input  logic        ref_clk,
     input  logic        sample_clk,
@@ -22,7 +22,7 @@ module tisra_logic #(
     output logic        locked
 );
 
-    logic              up, down, pfd_run, track, acquire;
+    logic              up, down, pfd_run, track, acquire, settle;
     logic [2:0]        ref_sync, dco_sync;
     logic [1:0]        up_sync, down_sync, pd_sync, load_sync;
     logic              tick, dco_edge, load;
@@ -72,6 +72,7 @@ module tisra_logic #(
         .tick        (tick),
         .track       (track),
         .acquire     (acquire),
+        .settle      (settle),
         .load        (load),
         .load_value  (acc_in),
         .error       (error),
@@ -97,6 +98,7 @@ module tisra_logic #(
         .pfd_run     (pfd_run),
         .track       (track),
         .acquire     (acquire),
+        .settle      (settle),
         .locked      (locked)
     );
 

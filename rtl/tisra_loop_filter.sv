@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_loop_filter #(
-    parameter int OFFSET = 146           // filter code offset in 1/32 LSB
+    parameter int OFFSET = 158           // filter code offset in 1/32 LSB
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -12,7 +12,8 @@ module tisra_loop_filter #(
     input  logic              down,
     input  logic              tick,       // one cycle after each reference edge
     input  logic              track,      // loop closed
-    input  logic              acquire,    // larger integral gain
+    input  logic              acquire,    // largest integral gain
+    input  logic              settle,     // middle integral gain
     input  logic              load,       // accumulator restore
     input  logic [9:0]        load_value,
     output logic signed [6:0] error,
@@ -48,7 +49,8 @@ module tisra_loop_filter #(
     // PI gains, A in 1/32 code
     // ------------------------------------------------------------------------
     // Kp is 1 code per count. A cold start acquires with Ki = 1/4 code per
-    // count and then tracks with Ki = 1/32. A tracking Kp of 1/2 code moved
+    // count for 8 periods, every start settles with Ki = 1/16 up to its 16th
+    // period, and the loop then tracks with Ki = 1/32. A tracking Kp of 1/2 code moved
     // the phase by less than the PFD's 15.6 ns dead zone, so e sat at one
     // count for up to 14 periods and A swung by 0.9 LSB. With Kp = 1 and
     // Ki = 1/32 A stays within 1/4 LSB at tt.
@@ -63,7 +65,7 @@ module tisra_loop_filter #(
 
     tisra_clock_gate filter_gate (.clk(clk), .enable(update | load), .gated_clk(filter_clk));
 
-    assign acc_sum  = $signed({2'b00, acc}) + (acquire ? 12'(8 * error) : 12'(error));
+    assign acc_sum  = $signed({2'b00, acc}) + (acquire ? 12'(8 * error) : settle ? 12'(2 * error) : 12'(error));
     assign acc_next = acc_sum < 0 ? 10'd0 : acc_sum > 1023 ? 10'd1023 : acc_sum[9:0];
 
     // ------------------------------------------------------------------------

@@ -20,6 +20,7 @@ module tisra_sequencer (
     output logic              pfd_run,
     output logic              track,
     output logic              acquire,
+    output logic              settle,
     output logic              locked
 );
 
@@ -28,6 +29,7 @@ module tisra_sequencer (
     localparam int HALT_PERIODS    = 2;
     localparam int LOCK_PERIODS    = 16;
     localparam int ACQUIRE_PERIODS = 8;
+    localparam int SETTLE_PERIODS  = 16;
 
     typedef enum logic [1:0] {OFF, WARM, HALT, RUN} state_t;
 
@@ -78,10 +80,11 @@ module tisra_sequencer (
     // ------------------------------------------------------------------------
     // Acquisition gear
     // ------------------------------------------------------------------------
-    // Only a cold start acquires with the larger integral gain. A wake-up
-    // from power-down, or from a restored A, starts near its lock point and
-    // keeps the small gain. PD reads high during reset, so only a PD that
-    // ends a tracking run, or a restore, clears the cold flag.
+    // Only a cold start acquires with the largest integral gain. A wake-up
+    // from power-down, or from a restored A, starts near its lock point.
+    // Every start then settles with a middle gain before tracking. PD reads
+    // high during reset, so only a PD that ends a tracking run, or a restore,
+    // clears the cold flag.
     logic       cold;
     logic [4:0] run_periods;
 
@@ -92,11 +95,12 @@ module tisra_sequencer (
         end else if (pd) begin
             if (state == RUN || load) cold <= 1'b0;
             run_periods <= '0;
-        end else if (state == RUN && tick && run_periods < ACQUIRE_PERIODS) begin
+        end else if (state == RUN && tick && run_periods < SETTLE_PERIODS) begin
             run_periods <= run_periods + 5'd1;
         end
 
     assign acquire = cold && state == RUN && run_periods < ACQUIRE_PERIODS;
+    assign settle  = state == RUN && run_periods < SETTLE_PERIODS;
 
     // ------------------------------------------------------------------------
     // DCO enable and PFD release on reference edges
