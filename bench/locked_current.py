@@ -66,6 +66,10 @@ STORAGE = {
     "sg13g2_dfrbpq_1": "net5",
     "sg13g2_lgcp_1": None,
 }
+# master node of a flip-flop whose clock is high, and whether it holds Q inverted
+MASTER = {
+    "sg13g2_dfrbpq_1": ("net6", True),
+}
 SEQUENTIAL = re.compile(r"sg13g2_(df|dl|sdf|lgcp|sigh)")
 
 
@@ -592,9 +596,10 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
     lines += ["", *charge_meter("DDD", "VDDD", +1), ""]
 
     # start state from the replay, explained in the deck
-    lines += ["* The logic starts in run 1's tracking state. Its flip-flops' slave",
-              "* latches are set from the gate netlist replayed in Icarus on run 1's",
-              "* logic events, while every clock is low, so each master is transparent."]
+    lines += ["* The logic starts in run 1's tracking state, taken from the gate netlist",
+              "* replayed in Icarus on run 1's logic events. A flip-flop whose clock is",
+              "* low has its slave latch set, one whose clock is high (the one clocked",
+              "* by DCO_CLK's falling edge) its master latch."]
     storage = []
     for name, cell, _ in instances:
         if not SEQUENTIAL.match(cell):
@@ -602,12 +607,17 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
         if cell not in STORAGE:
             raise BenchError(f"no storage nodes known for {cell}")
         clock, value = states[name]
-        if clock != "0" or value not in ("0", "1"):
+        if value not in ("0", "1") or clock not in ("0", "1") or (clock == "1" and cell not in MASTER):
             raise BenchError(f"{name} ({cell}) has clock {clock} and state {value} at the start")
-        if STORAGE[cell]:
-            node = f"xlogic.{name.lower()}.{STORAGE[cell]}"
-            lines.append(f".ic v({node})={vddd if value == '1' else 0:g}")
-            storage.append((node, value == "1"))
+        if clock == "1":
+            master, inverted = MASTER[cell]
+            node, high = f"xlogic.{name.lower()}.{master}", (value == "1") != inverted
+        elif STORAGE[cell]:
+            node, high = f"xlogic.{name.lower()}.{STORAGE[cell]}", value == "1"
+        else:
+            continue
+        lines.append(f".ic v({node})={vddd if high else 0:g}")
+        storage.append((node, high))
 
     saved = " ".join(f"v(out_{port.lower()})" for port in outputs)
     latches = " ".join(f"v({node})" for node, _ in storage)
@@ -650,7 +660,7 @@ def check_start(rows, outputs, replayed, at, vddd):
 
 
 def check_storage(rows, storage, at, vddd):
-    """Raise unless every slave latch of the transistor logic holds its replayed level."""
+    """Raise unless every latch set at the start still holds its replayed level."""
     wrong = [node for column, (node, high) in enumerate(storage, 1)
              if (interpolate(rows, column, at) > vddd / 2) != high]
     if wrong:

@@ -15,44 +15,45 @@
 * rppd, so the kit figure of 1.5 %um gives a path sigma near 0.075 %, and the
 * DCO against replica difference stays under 0.35 % at 3 sigma. Wider units
 * would add substrate capacitance along the path for little gain.
-* Lengths include the 2 x 35 Ohm heads of each unit. They are 4.7 % short of
-* R x 2 pF, because the comparator loads, wires and junctions on P and N add
-* that much to the time constant, so code 17 stays at the nominal pole.
-XRB1   B     base1 VSS rppd w=1u l=53.36u
-XRB2   base1 base2 VSS rppd w=1u l=53.36u
-XRB3   base2 base3 VSS rppd w=1u l=53.36u
-XRB4   base3 T0    VSS rppd w=1u l=53.36u
-XR0    T0    T1    VSS rppd w=1u l=3.66u
-XR1    T1    T2    VSS rppd w=1u l=3.73u
-XR2    T2    T3    VSS rppd w=1u l=3.80u
-XR3    T3    T4    VSS rppd w=1u l=3.88u
-XR4    T4    T5    VSS rppd w=1u l=3.95u
-XR5    T5    T6    VSS rppd w=1u l=4.03u
-XR6    T6    T7    VSS rppd w=1u l=4.10u
-XR7    T7    T8    VSS rppd w=1u l=4.18u
-XR8    T8    T9    VSS rppd w=1u l=4.26u
-XR9    T9    T10   VSS rppd w=1u l=4.35u
-XR10   T10   T11   VSS rppd w=1u l=4.43u
-XR11   T11   T12   VSS rppd w=1u l=4.51u
-XR12   T12   T13   VSS rppd w=1u l=4.60u
-XR13   T13   T14   VSS rppd w=1u l=4.69u
-XR14   T14   T15   VSS rppd w=1u l=4.78u
-XR15   T15   T16   VSS rppd w=1u l=4.87u
-XR16   T16   T17   VSS rppd w=1u l=4.96u
-XR17   T17   T18   VSS rppd w=1u l=5.05u
-XR18   T18   T19   VSS rppd w=1u l=5.15u
-XR19   T19   T20   VSS rppd w=1u l=5.25u
-XR20   T20   T21   VSS rppd w=1u l=5.35u
-XR21   T21   T22   VSS rppd w=1u l=5.45u
-XR22   T22   T23   VSS rppd w=1u l=5.55u
-XR23   T23   T24   VSS rppd w=1u l=5.66u
-XR24   T24   T25   VSS rppd w=1u l=5.76u
-XR25   T25   T26   VSS rppd w=1u l=5.87u
-XR26   T26   T27   VSS rppd w=1u l=5.98u
-XR27   T27   T28   VSS rppd w=1u l=6.10u
-XR28   T28   T29   VSS rppd w=1u l=6.21u
-XR29   T29   T30   VSS rppd w=1u l=6.33u
-XR30   T30   T31   VSS rppd w=1u l=6.45u
+* Lengths include the 2 x 35 Ohm heads of each unit. The nominal pole sits
+* near code 18.5, so that the slow corner, whose DCO needs the least
+* resistance, locks near DCO code 3 rather than on the bottom rail, and the
+* fast corner's filter code stays below 31.
+XRB1   B     base1 VSS rppd w=1u l=51.94u
+XRB2   base1 base2 VSS rppd w=1u l=51.94u
+XRB3   base2 base3 VSS rppd w=1u l=51.94u
+XRB4   base3 T0    VSS rppd w=1u l=51.94u
+XR0    T0    T1    VSS rppd w=1u l=3.56u
+XR1    T1    T2    VSS rppd w=1u l=3.62u
+XR2    T2    T3    VSS rppd w=1u l=3.69u
+XR3    T3    T4    VSS rppd w=1u l=3.77u
+XR4    T4    T5    VSS rppd w=1u l=3.84u
+XR5    T5    T6    VSS rppd w=1u l=3.92u
+XR6    T6    T7    VSS rppd w=1u l=3.98u
+XR7    T7    T8    VSS rppd w=1u l=4.06u
+XR8    T8    T9    VSS rppd w=1u l=4.14u
+XR9    T9    T10   VSS rppd w=1u l=4.23u
+XR10   T10   T11   VSS rppd w=1u l=4.31u
+XR11   T11   T12   VSS rppd w=1u l=4.38u
+XR12   T12   T13   VSS rppd w=1u l=4.47u
+XR13   T13   T14   VSS rppd w=1u l=4.56u
+XR14   T14   T15   VSS rppd w=1u l=4.65u
+XR15   T15   T16   VSS rppd w=1u l=4.73u
+XR16   T16   T17   VSS rppd w=1u l=4.82u
+XR17   T17   T18   VSS rppd w=1u l=4.91u
+XR18   T18   T19   VSS rppd w=1u l=5.01u
+XR19   T19   T20   VSS rppd w=1u l=5.10u
+XR20   T20   T21   VSS rppd w=1u l=5.20u
+XR21   T21   T22   VSS rppd w=1u l=5.30u
+XR22   T22   T23   VSS rppd w=1u l=5.40u
+XR23   T23   T24   VSS rppd w=1u l=5.50u
+XR24   T24   T25   VSS rppd w=1u l=5.60u
+XR25   T25   T26   VSS rppd w=1u l=5.71u
+XR26   T26   T27   VSS rppd w=1u l=5.81u
+XR27   T27   T28   VSS rppd w=1u l=5.93u
+XR28   T28   T29   VSS rppd w=1u l=6.04u
+XR29   T29   T30   VSS rppd w=1u l=6.16u
+XR30   T30   T31   VSS rppd w=1u l=6.27u
 
 * ----------------------------------------------------------------------------
 * tap switches
