@@ -19,7 +19,7 @@ TISRA-LOCK DCO period at each of the 32 codes
 * code 1 for a closing window that gives the settled VH. Each window is three
 * slow-corner periods of its code plus margin, so at least two whole periods
 * follow every change.
-.param settle=12u first=1.9u growth=1.018
+.param settle=3u first=1.9u growth=1.018
 .func width(code) {first * pow(growth, code)}
 .param start0={settle}
 .param start2={start0 + width(0)}

@@ -18,7 +18,7 @@ At tt and code 23 Gear at 4 ns gave 699.7 ns and 2.2 ns (with rshunt, without wh
 
 ## Fix
 
-Code 0 runs for 12 us after EN before the sweep starts. The even codes are then swept up and the odd codes down, so that no step exceeds two codes, and code 0 returns from code 1 for a closing window. The measurement takes VH as a mean over one whole DCO period, once just before the sweep and once at the end of the closing window, and fails if the two differ by more than 1 mV. Each window lasts three slow-corner periods of its code plus margin (1.9 us at code 0, growing by 1.8 % a code), the measurement uses only whole periods that start at least 10 ns after the code change and requires two of them, and each code's period is their mean. The bench integrates with the trapezoidal method.
+Code 0 runs for 3 us after EN before the sweep starts (12 us with the first drive regulator, which took 9 us to 11 us to settle). The even codes are then swept up and the odd codes down, so that no step exceeds two codes, and code 0 returns from code 1 for a closing window. The measurement takes VH as a mean over one whole DCO period, once just before the sweep and once at the end of the closing window, and fails if the two differ by more than 1 mV. Each window lasts three slow-corner periods of its code plus margin (1.9 us at code 0, growing by 1.8 % a code), the measurement uses only whole periods that start at least 10 ns after the code change and requires two of them, and each code's period is their mean. The bench integrates with the trapezoidal method.
 
 ## Still open
 
