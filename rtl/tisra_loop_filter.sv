@@ -65,7 +65,16 @@ module tisra_loop_filter #(
 
     tisra_clock_gate filter_gate (.clk(clk), .enable(update | load), .gated_clk(filter_clk));
 
-    assign acc_sum  = $signed({2'b00, acc}) + (acquire ? 12'(8 * error) : settle ? 12'(2 * error) : 12'(error));
+    // A holds while A + Kp e already drives the DCO code past a rail in the
+    // direction of e. Without this the integral wound up while the code sat on
+    // its rail: at slow a 30 % frequency error at release drove A from 16 to
+    // 0 in five periods, and the loop took over 50 periods to climb back.
+    logic signed [12:0] reach;
+    logic               wound;
+
+    assign reach    = $signed({3'b000, acc}) + 13'(32 * error);
+    assign wound    = (reach < 0 && error < 0) || (reach > 1023 && error > 0);
+    assign acc_sum  = $signed({2'b00, acc}) + (wound ? 12'd0 : acquire ? 12'(8 * error) : settle ? 12'(2 * error) : 12'(error));
     assign acc_next = acc_sum < 0 ? 10'd0 : acc_sum > 1023 ? 10'd1023 : acc_sum[9:0];
 
     // ------------------------------------------------------------------------
