@@ -192,8 +192,10 @@ the corners are marked "not yet run" and stand in the pending list.
        rail and by slow comparator edges. It now runs from VDDA behind a kit
        buffer on each comparator output.
      - dco_codes at tt, slow and fast with a 4 ns maximum step, and the lock
-       bench at each corner. tt and fast run through. At slow both still stop
-       with "Timestep too small", which stands in the pending list.
+       bench at each corner. The remaining Newton stops at the comparator
+       trips passed with rshunt of 1 TOhm in the sign-off options, and the
+       d_cosim output delay of 5 ns removed the time reversals. dco_codes
+       still stops at slow and fast, which stands in the pending list.
    * - L4
      - dco_codes started code 0 together with EN while VH was still 23 mV low,
        which stretched code 0 by about 4 % and read as a false non-monotonic
@@ -279,13 +281,14 @@ the corners are marked "not yet run" and stand in the pending list.
        falling by 0.06 LSB a period, and LOCKED never rose. With Kp = 1 and
        Ki = 1/16 the slow loop pole is near 0.93 a period.
      - serious
-     - The run stops only after LOCKED. A cold start acquires for 8 periods
-       with Kp = 1 and Ki = 1/4, then tracks with Kp = 1/2 and Ki = 1/16,
-       which keeps the loop poles below 0.9 a period over a DCO gain of 1.5 %
-       to 2.4 % per code. LOCKED restarts its 16-period window as soon as A
-       leaves 7/32 LSB of the window's start. In the PFD's dead zone A still
-       wanders by up to 0.6 LSB, so the filter code moves only when A + OFFSET
-       leaves it by more than 0.625 LSB. OFFSET is 146/32 LSB, set from
-       completed locks at tt.
+     - The run stops only after LOCKED. Kp is 1 code. A cold start acquires
+       for 8 periods with Ki = 1/4, every start settles with Ki = 1/16 up to
+       its 16th period, and the loop tracks with Ki = 1/32, because with a
+       tracking Kp of 1/2 A swung by up to 0.9 LSB in the PFD's dead zone.
+       A holds while the DCO code is driven past a rail. The DCO halts only
+       at the start of a rising half, so the first period after a release is
+       whole. LOCKED restarts its 16-period window as soon as A leaves 7/32
+       LSB of the window's start. OFFSET is 158/32 LSB, set from a completed
+       lock at tt.
      - The lock bench, with the accumulator trace printed beside the
        figures.

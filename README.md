@@ -40,14 +40,16 @@ one, because their edges are the phase that the PFD measures.
 
 ## 2 Loop
 
-A cold start acquires for 8 reference periods with Kp = 1 code and Ki = 1/4
-code per count, then tracks with Kp = 1/2 and Ki = 1/16. The DCO code is
-A + Kp e through a first-order sigma-delta. The filter code is round(A +
-OFFSET) with OFFSET = 146/32 LSB, and it moves only when A + OFFSET leaves the
-present code by more than 0.625 LSB, because A wanders by up to 0.6 LSB in the
-PFD's dead zone once locked. LOCKED is set after 16 periods in a row with the
-filter code within 1 LSB, |e| at most 2, A off both rails and A within 7/32
-LSB of its value at the start of the window.
+Kp is 1 code per count. A cold start acquires for 8 reference periods with
+Ki = 1/4 code per count, every start settles with Ki = 1/16 up to its 16th
+period, and the loop then tracks with Ki = 1/32. A holds while A + Kp e drives
+the DCO code past a rail. The DCO code is A + Kp e through a first-order
+sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 158/32 LSB,
+and it moves only when A + OFFSET leaves the present code by more than 0.625
+LSB. LOCKED is set after 16 periods in a row with the filter code within
+1 LSB, |e| at most 2, A off both rails and A within 7/32 LSB of its value at
+the start of the window. DCO_EN falls only at a falling DCO_CLK edge, so the
+DCO halts at the start of a rising half, and rises on a REF_CLK edge.
 
 ## 3 Results
 
