@@ -54,38 +54,34 @@ DCO halts at the start of a rising half, and rises on a REF_CLK edge.
 ## 3 Results
 
 The table below gives the state of every row of the specification and of the
-project's own comparator rows. All figures are on the schematic, from the runs
-named beside them. Nothing here is signed off: `signoff run` ends with SIGNOFF
-OPEN while rows stand in signoff/pending.
+project's own comparator rows. All figures are on the schematic, from
+`signoff run signoff/tisra_lock.toml` inside `bash .ci/run` on a clean clone
+with an empty HOME, which ended SIGNOFF OPEN: every row that failed stands in
+signoff/pending, and nothing here is signed off.
 
 | row | limit | figure | status |
 |-----|-------|--------|--------|
-| pole_error_typical | within 2.5 % at tt | -1.41 % (filter code 18) | met |
-| cold_lock | at most 128 cycles | 24 at tt, 28 at fast; slow stops with "Timestep too small" | pending (slow) |
-| pole_error | within 4 %, extracted, 5 samples | tt samples -1.40 % and +0.03 %, three stop; fast samples -2.13 % to +1.47 %; slow stops | pending (no extracted core) |
-| dco_monotonic | step above 0 ns | 2.59 ns at tt, 2.56 ns at fast; slow stops | pending (slow) |
-| relock_hot | at most 24 cycles | fast: 76 (re-lock at 85 C, pole -0.23 %); tt: the re-lock at 27 C stops with "Timestep too small"; slow stops | pending |
-| drive_stability | at least 45 degrees | 71.5 at tt | met |
-| powerdown_current | at most 100 nA | 365.6 nA at fast | pending |
-| locked_current | at most 120 uA | 122.5 uA at tt (logic on VDDD 64.2 uA) | pending |
-| comparator_delay_n, _p | at most 5 ns | 9.9 to 11.4 ns over the corners | pending |
-| comparator_offset_n, _p | sigma at most 0.8 mV | 2.25 mV and 1.89 mV | pending |
+| pole_error_typical | within 2.5 % at tt | +0.39 % (filter code 19) | met |
+| cold_lock | at most 128 cycles | 17 at tt, 27 at fast; slow stops with "Timestep too small" at 39.6 us, still creeping to its lock point | pending (slow) |
+| pole_error | within 4 %, extracted, 5 samples | fast samples -2.00 % to +1.51 %, tt samples -1.62 % to +0.19 % (two stop); slow stops | pending (no extracted core) |
+| dco_monotonic | step above 0 ns | 4.55 ns at tt; slow and fast stop | pending |
+| relock_hot | at most 24 cycles | 14 at tt (pole +0.35 %), 13 at fast (pole +0.01 %); the lock at -20 C stops at slow | pending (slow) |
+| drive_stability | at least 45 degrees | 51.6 at tt, up to 64.3 over the corners | met |
+| powerdown_current | at most 100 nA | 265.6 nA at fast | pending |
+| locked_current | at most 120 uA | 106.7 uA at tt (VDDA 43.5 uA, logic on VDDD 62.1 uA) | met |
+| comparator_delay_n, _p | at most 5 ns | 9.9 to 11.5 ns over the corners | pending |
+| comparator_offset_n, _p | sigma at most 0.8 mV | 2.68 mV and 2.57 mV | pending |
 | model_agreement, logic, flow | | not built | pending |
 
-The figures come from `signoff run signoff/tisra_lock.toml` inside `bash .ci/run`
-on a clean clone, with an empty HOME. That run ended SIGNOFF FAIL on one item
-only, the planted tap swap (tests/faults/swap_taps.patch): it gave -6.0 ns at
-fast in an earlier run of the bench, but signoff counts no catch while
-dco_monotonic also fails without it at slow. The fault was then added to the
-pending list, as signoff asks; the whole run was not repeated after that.
+The planted tap swap (tests/faults/swap_taps.patch) turned dco_monotonic to
+-9.96 ns and -7.14 ns in that run, but signoff counts no catch while the row
+also fails without it at slow and fast, so the fault stands in the pending
+list.
 
-One lock run at tt (46 reference periods, LOCKED after 39) took 447 CPU s in
-`signoff sim signoff/tisra_lock.toml lock --corner tt --samples 0`, about
-19 CPU s per simulated microsecond. The whole .ci/run took 3465 s (58 minutes)
-of wall time on 8 cores in a clean clone, while other simulations shared the
-machine. By the CPU times of its runs it is about 250 CPU minutes, most of it
-the 18 lock runs, the relock runs (up to 18 CPU minutes each) and the
-locked-current bench (21 CPU minutes).
+One lock run at tt (40 reference periods, LOCKED after 32) took 459 CPU s,
+about 23 CPU s per simulated microsecond. The whole .ci/run took 2239 s
+(37 minutes) of wall time on 8 cores; its 33 ngspice runs add up to about
+199 CPU minutes, most of it the 18 lock runs and the relock runs.
 
 ## 4 Use
 
