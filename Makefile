@@ -11,7 +11,7 @@ PYTHON  ?= python3
 
 .PHONY: all rtl netlists lock test clean
 
-all: rtl netlists synth
+all: rtl netlists synth layout
 
 # ----------------------------------------------------------------------------
 # Logic for the co-simulated benches
@@ -58,3 +58,24 @@ $(BUILD)/synth/tisra_logic_gates.json: $(RTL) flow/synth.tcl
 
 $(BUILD)/synth/tisra_logic_gates.sp: $(BUILD)/synth/tisra_logic_gates.json flow/netlist_to_spice.py
 	$(PYTHON) flow/netlist_to_spice.py $< $(STDCELL_SPICE) tisra_logic tisra_logic_gates > $@
+
+# ----------------------------------------------------------------------------
+# Kit rules on the drawn core
+# ----------------------------------------------------------------------------
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: kit_rules
+
+kit_rules:
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(BUILD)/gds/tisra_matched.gds tisra_matched
+
+# ----------------------------------------------------------------------------
+# Drawn core layout
+# ----------------------------------------------------------------------------
+.PHONY: layout
+
+layout: $(BUILD)/gds/tisra_matched.gds
+
+$(BUILD)/gds/tisra_matched.gds: layout/tisra_matched.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@

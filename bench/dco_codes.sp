@@ -150,28 +150,23 @@ VD31   DS31   0        PWL(0 0 {start31} 0 {start31+0.5n} {vddd} {start31+width(
 RD31   DS31   D31      50
 
 * ----------------------------------------------------------------------------
-* Core blocks that the DCO needs
+* Analog core, the replica held at code 16
 * ----------------------------------------------------------------------------
-XBIAS  IBIAS BIAS_N BIAS_P EN VDDA 0 tisra_bias
-XHDR   EN VDDA VDDS 0 tisra_header
-XDRV   VREFP VH BIAS_N EN VDDA 0 tisra_drive
-XDCO   VH VREFP VREFN BIAS_N BIAS_P EN DCO_EN DCO_CLK
+XCORE  VREFP VREFN IBIAS 0 REP_OUTP REP_OUTN DCO_EN EN DCO_CLK
 +      D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 +      D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31
-+      VDDS VDDA 0 tisra_dco
++      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDDA 0 tisra_core
 
-* ----------------------------------------------------------------------------
-* The logic's input cell on DCO_CLK, and the replica's bridge on VH
-* ----------------------------------------------------------------------------
+* the logic's input cell on DCO_CLK
 XLOAD  DCO_CLK_L DCO_CLK VDDD 0 sg13g2_buf_1
-XREPB  0 EN EN REP_DP REP_DN VH VDDA 0 tisra_bridge
-XREPC  REP_DP REP_DN tisra_cap
 
 .control
 set num_threads=1
-save v(vh) v(dco_clk)
+save v(xcore.vh) v(dco_clk)
 tran 5n $&stop 0 4n
-wrdata dco_codes.txt v(vh) v(dco_clk)
+wrdata dco_codes.txt v(xcore.vh) v(dco_clk)
 echo "settle $&settle first $&first growth $&growth codes 32 order interleaved" > dco_codes_sweep.txt
 rusage time
 .endc

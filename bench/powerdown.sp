@@ -36,8 +36,8 @@ VBON BIAS_ON  0 0
 
 .control
 save i(vdda) i(vddd) i(vibias)
-+ v(xdut.xcore.xdco.p) v(xdut.xcore.xdco.n) v(xdut.xcore.xdco.dp) v(xdut.xcore.xdco.dn)
-+ v(rep_outp) v(rep_outn) v(xdut.xcore.xrep.dp) v(xdut.xcore.xrep.dn) v(xdut.xcore.vh)
++ v(xdut.xcore.p) v(xdut.xcore.n) v(xdut.xcore.dp) v(xdut.xcore.dn)
++ v(rep_outp) v(rep_outn) v(xdut.xcore.rdp) v(xdut.xcore.rdn) v(xdut.xcore.vh)
 tran 5n 3u 0 10n
 
 * supply currents over the last microsecond
@@ -50,14 +50,14 @@ let ibias_pin_na = ipin * 1e9
 print vdda_na vddd_na ibias_pin_na
 
 * clamped nodes at the end of the run
-meas tran dco_p   find v(xdut.xcore.xdco.p)  at=3u
-meas tran dco_n   find v(xdut.xcore.xdco.n)  at=3u
-meas tran dco_dp  find v(xdut.xcore.xdco.dp) at=3u
-meas tran dco_dn  find v(xdut.xcore.xdco.dn) at=3u
+meas tran dco_p   find v(xdut.xcore.p)  at=3u
+meas tran dco_n   find v(xdut.xcore.n)  at=3u
+meas tran dco_dp  find v(xdut.xcore.dp) at=3u
+meas tran dco_dn  find v(xdut.xcore.dn) at=3u
 meas tran rep_p   find v(rep_outp)           at=3u
 meas tran rep_n   find v(rep_outn)           at=3u
-meas tran rep_dp  find v(xdut.xcore.xrep.dp) at=3u
-meas tran rep_dn  find v(xdut.xcore.xrep.dn) at=3u
+meas tran rep_dp  find v(xdut.xcore.rdp) at=3u
+meas tran rep_dn  find v(xdut.xcore.rdn) at=3u
 meas tran vh      find v(xdut.xcore.vh)      at=3u
 let dco_p_mv  = dco_p * 1e3
 let dco_n_mv  = dco_n * 1e3

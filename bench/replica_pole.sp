@@ -7,7 +7,10 @@ Replica pole bench
 .include spice/tisra_gates.sp
 .include spice/tisra_bridge.sp
 .include spice/tisra_load.sp
+.include spice/tisra_comp_n.sp
+.include spice/tisra_comp_p.sp
 .include spice/tisra_replica.sp
+.include spice/tisra_matched.sp
 
 .param code=17
 
@@ -118,10 +121,27 @@ RF31   f31_src f31 50
 * ----------------------------------------------------------------------------
 * device under test
 * ----------------------------------------------------------------------------
-XREP   rep_in rep_outp rep_outn
+XREP   rep_in
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ vh vrefp vrefn bias_n bias_p en vdds vdda 0 tisra_replica
++ rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15
++ rs16 rs17 rs18 rs19 rs20 rs21 rs22 rs23 rs24 rs25 rs26 rs27 rs28 rs29 rs30 rs31
++ rsb0 rsb1 rsb2 rsb3 rsb4 rsb5 rsb6 rsb7 rsb8 rsb9 rsb10 rsb11 rsb12 rsb13 rsb14 rsb15
++ rsb16 rsb17 rsb18 rsb19 rsb20 rsb21 rsb22 rsb23 rsb24 rsb25 rsb26 rsb27 rsb28 rsb29 rsb30 rsb31
++ rdp rdn vh en vdds vdda 0 tisra_replica
+
+* DCO side of the core idle, every tap open
+XMATCH 0 0 dco_p dco_n dco_up dco_down
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds
++ vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds vdds
++ rdp rdn rep_outp rep_outn
++ rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15
++ rs16 rs17 rs18 rs19 rs20 rs21 rs22 rs23 rs24 rs25 rs26 rs27 rs28 rs29 rs30 rs31
++ rsb0 rsb1 rsb2 rsb3 rsb4 rsb5 rsb6 rsb7 rsb8 rsb9 rsb10 rsb11 rsb12 rsb13 rsb14 rsb15
++ rsb16 rsb17 rsb18 rsb19 rsb20 rsb21 rsb22 rsb23 rsb24 rsb25 rsb26 rsb27 rsb28 rsb29 rsb30 rsb31
++ vrefp vrefn bias_n bias_p en vdda 0 tisra_matched
 
 * ----------------------------------------------------------------------------
 * pole fit

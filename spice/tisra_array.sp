@@ -125,44 +125,4 @@ XP30   A    SB30  T30  VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u
 XN31   A    S31   T31  VSS  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XP31   A    SB31  T31  VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-* tap wires, about 25 um of Metal2 each from the string to the switch bank
-XW0    T0    VSS cparasitic c=3f
-XW1    T1    VSS cparasitic c=3f
-XW2    T2    VSS cparasitic c=3f
-XW3    T3    VSS cparasitic c=3f
-XW4    T4    VSS cparasitic c=3f
-XW5    T5    VSS cparasitic c=3f
-XW6    T6    VSS cparasitic c=3f
-XW7    T7    VSS cparasitic c=3f
-XW8    T8    VSS cparasitic c=3f
-XW9    T9    VSS cparasitic c=3f
-XW10   T10   VSS cparasitic c=3f
-XW11   T11   VSS cparasitic c=3f
-XW12   T12   VSS cparasitic c=3f
-XW13   T13   VSS cparasitic c=3f
-XW14   T14   VSS cparasitic c=3f
-XW15   T15   VSS cparasitic c=3f
-XW16   T16   VSS cparasitic c=3f
-XW17   T17   VSS cparasitic c=3f
-XW18   T18   VSS cparasitic c=3f
-XW19   T19   VSS cparasitic c=3f
-XW20   T20   VSS cparasitic c=3f
-XW21   T21   VSS cparasitic c=3f
-XW22   T22   VSS cparasitic c=3f
-XW23   T23   VSS cparasitic c=3f
-XW24   T24   VSS cparasitic c=3f
-XW25   T25   VSS cparasitic c=3f
-XW26   T26   VSS cparasitic c=3f
-XW27   T27   VSS cparasitic c=3f
-XW28   T28   VSS cparasitic c=3f
-XW29   T29   VSS cparasitic c=3f
-XW30   T30   VSS cparasitic c=3f
-XW31   T31   VSS cparasitic c=3f
-* switch bank bus and route from the bridge, about 80 um
-XWA    A     VSS cparasitic c=8f
-* route to the capacitor and comparators, with the cmim bottom plate share
-XWB    B     VSS cparasitic c=20f
 .ends tisra_array
