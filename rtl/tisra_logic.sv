@@ -25,7 +25,8 @@ module tisra_logic #(
     logic              up, down, pfd_run, track, acquire, settle;
     logic [2:0]        ref_sync, dco_sync;
     logic [1:0]        up_sync, down_sync, pd_sync, load_sync;
-    logic              tick, dco_edge, load;
+    logic              tick, dco_edge, load, preset;
+    logic [9:0]        preset_value;
     logic signed [6:0] error;
     logic [4:0]        dco_code;
 
@@ -73,8 +74,8 @@ module tisra_logic #(
         .track       (track),
         .acquire     (acquire),
         .settle      (settle),
-        .load        (load),
-        .load_value  (acc_in),
+        .load        (load | preset),
+        .load_value  (preset ? preset_value : acc_in),
         .error       (error),
         .acc         (acc),
         .dco_code    (dco_code),
@@ -99,7 +100,9 @@ module tisra_logic #(
         .track       (track),
         .acquire     (acquire),
         .settle      (settle),
-        .locked      (locked)
+        .locked      (locked),
+        .preset      (preset),
+        .preset_value(preset_value)
     );
 
     tisra_decoder decoder (

@@ -21,7 +21,9 @@ module tisra_sequencer (
     output logic              track,
     output logic              acquire,
     output logic              settle,
-    output logic              locked
+    output logic              locked,
+    output logic              preset,     // cold-start accumulator preset
+    output logic [9:0]        preset_value
 );
 
     localparam int WARM_PERIODS    = 4;
@@ -72,6 +74,47 @@ module tisra_sequencer (
             endcase
         end
 
+    // ------------------------------------------------------------------------
+    // Frequency preset from the warm-up periods
+    // ------------------------------------------------------------------------
+    // A cold start measures the last two DCO periods of warm-up at code 16 in
+    // sampling cycles (64 at lock) and moves A by ln(64/sum)/ln(1.0179) codes
+    // before the first release, so that the loop acquires from within about
+    // one code of its lock point at every corner.
+    logic [6:0] span, period_last, period_before;
+    logic [7:0] warm_sum;
+    logic       warm_clk;
+
+    // clocked only during warm-up, to keep the locked current down
+    tisra_clock_gate warm_gate (.clk(clk), .enable(state == WARM), .gated_clk(warm_clk));
+
+    always_ff @(posedge warm_clk or negedge rst_n)
+        if (!rst_n) begin
+            span          <= '0;
+            period_last   <= '0;
+            period_before <= '0;
+        end else if (dco_edge) begin
+            span          <= 7'd1;
+            period_before <= period_last;
+            period_last   <= span;
+        end else if (span != 7'd127) begin
+            span <= span + 7'd1;
+        end
+
+    assign warm_sum = {1'b0, period_last} + {1'b0, period_before};
+
+    // ln(64/sum)/ln(1.0179) in 1/32 code, to second order in d = 64 - sum:
+    // 28.2 d + 0.22 d^2, within 0.6 code for sums of 44 to 84.
+    function automatic logic [9:0] preset_of(input logic [7:0] sum);
+        logic signed [8:0]  d;
+        logic signed [13:0] value;
+        d     = 9'sd64 - $signed({1'b0, sum});
+        value = 14'sd512 + 14'(28 * d) + 14'(d >>> 2) + 14'((d * d) >>> 2);
+        return value < 0 ? 10'd0 : value > 1023 ? 10'd1023 : value[9:0];
+    endfunction
+
+    assign preset_value = preset_of(warm_sum);
+
     assign ana_en          = state != OFF;
     assign release_request = state == WARM || state == RUN;
     assign run_request     = state == RUN;
@@ -99,6 +142,7 @@ module tisra_sequencer (
             run_periods <= run_periods + 5'd1;
         end
 
+    assign preset  = cold && state == WARM && tick && periods >= WARM_PERIODS - 1 && edges >= WARM_EDGES;
     assign acquire = cold && state == RUN && run_periods < ACQUIRE_PERIODS;
     assign settle  = state == RUN && run_periods < SETTLE_PERIODS;
 

@@ -40,10 +40,13 @@ one, because their edges are the phase that the PFD measures.
 
 ## 2 Loop
 
-Kp is 1 code per count. A cold start acquires for 8 reference periods with
-Ki = 1/4 code per count, every start settles with Ki = 1/16 up to its 16th
-period, and the loop then tracks with Ki = 1/32. A holds while A + Kp e drives
-the DCO code past a rail. The DCO code is A + Kp e through a first-order
+A cold start first presets A from the DCO's own frequency: warm-up runs the
+DCO at code 16, the logic counts its last two periods in sampling cycles (64 at
+lock), and A moves by ln(64/sum)/ln(1.0179) codes, to second order, before the
+first release. Kp is 1 code per count. The cold start then acquires for 8
+reference periods with Ki = 1/4 code per count, every start settles with
+Ki = 1/16 up to its 16th period, and the loop then tracks with Ki = 1/32. A
+holds while A + Kp e drives the DCO code past a rail. The DCO code is A + Kp e through a first-order
 sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 158/32 LSB,
 and it moves only when A + OFFSET leaves the present code by more than 0.625
 LSB. LOCKED is set after 16 periods in a row with the filter code within
