@@ -11,7 +11,7 @@ PYTHON  ?= python3
 
 .PHONY: all rtl netlists lock test clean
 
-all: rtl netlists synth layout
+all: rtl netlists synth layout extracted
 
 # ----------------------------------------------------------------------------
 # Logic for the co-simulated benches
@@ -46,7 +46,7 @@ clean:
 # Synthesised logic
 # ----------------------------------------------------------------------------
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-OFFSET        ?= 158
+OFFSET        ?= 198
 
 .PHONY: synth
 
@@ -79,3 +79,24 @@ layout: $(BUILD)/gds/tisra_matched.gds
 $(BUILD)/gds/tisra_matched.gds: layout/tisra_matched.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) $< $@
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: crossings
+
+crossings: all
+	$(PYTHON) bench/crossings.py $(BUILD)/crossings
+
+# ----------------------------------------------------------------------------
+# Extracted core with grounded wiring capacitors, for the long transients
+# ----------------------------------------------------------------------------
+.PHONY: extracted
+
+extracted: $(BUILD)/extracted/tisra_matched_lumped.spice
+
+$(BUILD)/extracted/tisra_matched.spice: $(BUILD)/gds/tisra_matched.gds $(wildcard spice/tisra_*.sp)
+	signoff extract signoff/tisra_matched.toml tisra_matched
+
+$(BUILD)/extracted/tisra_matched_lumped.spice: $(BUILD)/extracted/tisra_matched.spice layout/lump_caps.py
+	$(PYTHON) layout/lump_caps.py $< $@

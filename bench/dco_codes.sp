@@ -2,6 +2,22 @@ TISRA-LOCK DCO period at each of the 32 codes
 * ============================================================================
 * dco_codes.sp : DCO period against code
 * ============================================================================
+.include spice/tisra_gates.sp
+.include spice/tisra_bridge.sp
+.include spice/tisra_dco_ctl.sp
+.include spice/tisra_dco.sp
+.include spice/tisra_replica.sp
+.include spice/tisra_bias.sp
+.include spice/tisra_header.sp
+.include spice/tisra_drive.sp
+.include spice/tisra_array.sp
+.include spice/tisra_cap.sp
+.include spice/tisra_comp_n.sp
+.include spice/tisra_comp_p.sp
+.include spice/tisra_load.sp
+.include spice/tisra_matched.sp
+.include spice/tisra_core.sp
+
 .param vdd=1.2 vddd=1.2
 
 * ----------------------------------------------------------------------------

@@ -123,7 +123,7 @@ def testbench_ports():
 def cosim_interface():
     """Each logic port bit with its event node and deck node, from the co-simulation decks."""
     cosim = spice_lines((BENCH / "logic_cosim.inc").read_text())
-    dut = spice_lines((BENCH / "tisra_lock_dut.inc").read_text())
+    dut = spice_lines((BENCH / "tisra_lock_dut.inc").read_text().replace("$ROOT", str(ROOT)))
     subckt = next((line.split() for line in cosim if line.lower().startswith(".subckt")), None)
     if not subckt:
         raise BenchError("logic_cosim.inc holds no subcircuit")
@@ -261,7 +261,7 @@ def run_ip(folder, interface):
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         cosim,
-        (BENCH / "tisra_lock_dut.inc").read_text(),
+        (BENCH / "tisra_lock_dut.inc").read_text().replace("$ROOT", str(ROOT)),
         *restore_stimulus(LOCK_ACC),
         "",
         "* charge meters",

@@ -56,7 +56,7 @@ def run(folder, temp, stimulus):
         f".temp {temp:g}",
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         cosim,
-        (BENCH / "tisra_lock_dut.inc").read_text(),
+        (BENCH / "tisra_lock_dut.inc").read_text().replace("$ROOT", str(ROOT)),
         stimulus,
         (BENCH / "lock_run.inc").read_text(),
         ".end", ""])

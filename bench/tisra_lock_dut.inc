@@ -53,6 +53,11 @@ CACC8 ACC8 0 10f
 CACC9 ACC9 0 10f
 CLOCK LOCKED 0 10f
 
+* levels above the drawn core, which the configuration does not list, so that
+* its extraction stands in for its schematic
+.include $ROOT/spice/tisra_core.sp
+.include $ROOT/spice/tisra_lock.sp
+
 * the IP and its logic
 XDUT
 + VDDA VDDD VSS REF_CLK VREFP VREFN IBIAS REP_IN REP_OUTP REP_OUTN

@@ -6,6 +6,7 @@
 
     python3 bench/tisra_measure.py lock   RUN_FOLDER [START]
     python3 bench/tisra_measure.py codes  RUN_FOLDER
+    python3 bench/tisra_measure.py tau    RUN_FOLDER
 
 START is the time in seconds from which reference periods are counted (the
 release of RST_N). The relock bench (relock.py) calls lock_figures itself.
@@ -26,6 +27,7 @@ REF_PERIOD = 500e-9
 SAMPLE_PERIOD = REF_PERIOD / 32
 POLE_HZ = 500e3
 LAST_PERIODS = 16
+REFERENCES = (0.78, 0.42)
 MAX_ERROR = 2
 ACC_RAILS = (0, 1023)
 VREFP = 0.78
@@ -402,9 +404,35 @@ def lock_figures(folder, start=0.0):
     codes = [bus_at(vcd, "c", 5, edge) for edge in ref_edges]
     window_start = sum(edge < locked[0] for edge in ref_edges) - LAST_PERIODS
     tau, error = pole_fit(read_table(folder / "replica.txt", 2), step)
-    return {"cycles": max(lock_cycles(codes, release), window_start), "code": code, "acc": acc_last,
+    window = ref_edges[max(window_start, 0)]
+    vrefp, vrefn = reference_ripple(read_table(folder / "references.txt", 2), window, step, REFERENCES)
+    return {"vrefp_ripple_mv": vrefp, "vrefn_ripple_mv": vrefn, "cycles": max(lock_cycles(codes, release), window_start), "code": code, "acc": acc_last,
             "release": release, "locked_period": window_start + LAST_PERIODS - 1, "tau_ns": tau * 1e9,
             "pole_error_pct": error, "periods": len(ref_edges)}
+
+
+def reference_ripple(rows, start, stop, nominal):
+    """Largest departure of each reference from its source value over [start, stop], in mV."""
+    inside = [row for row in rows if start <= row[0] <= stop]
+    if len(inside) < 3:
+        raise MeasureError(f"the reference trace holds {len(inside)} points between {start:.4g} s and {stop:.4g} s")
+    return [max(abs(row[column] - level) for row in inside) * 1e3 for column, level in enumerate(nominal, 1)]
+
+
+# ----------------------------------------------------------------------------
+# DCO period against the replica's tau at one code
+# ----------------------------------------------------------------------------
+TAU_RUN_FROM, TAU_STEP = 4e-6, 7.2e-6
+
+
+def tau_figures(folder):
+    """Mean DCO period before the replica step, the replica's tau after it, and their ratio."""
+    folder = Path(folder)
+    clock = read_table(folder / "dco_clock.txt", 1)
+    high = max(row[1] for row in clock)
+    period = window_period(rising_crossings(clock, high / 2), TAU_RUN_FROM, TAU_STEP, "the DCO run")
+    tau, error = pole_fit(read_table(folder / "replica.txt", 2), TAU_STEP)
+    return {"period_ns": period * 1e9, "tau_ns": tau * 1e9, "period_per_tau": period / tau, "pole_error_pct": error}
 
 
 def read_monitor(path):
@@ -476,13 +504,15 @@ def accumulator_trace(folder):
 
 
 def main(argv):
-    if len(argv) not in (3, 4) or argv[1] not in ("lock", "codes"):
+    if len(argv) not in (3, 4) or argv[1] not in ("lock", "codes", "tau"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         start = float(argv[3]) if len(argv) == 4 else 0.0
         if argv[1] == "codes":
             figures = codes_figures(argv[2])
+        elif argv[1] == "tau":
+            figures = tau_figures(argv[2])
         else:
             figures = lock_figures(argv[2], start)
             print(accumulator_trace(argv[2]))

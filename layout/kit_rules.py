@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -83,6 +84,15 @@ def load(gds, top_name):
     return layout, top
 
 
+def defines(netlist, top_name):
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise KitRuleError(f"cannot read the netlist {netlist}: {error}")
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(top_name)}\s", text):
+        raise KitRuleError(f"the netlist {netlist} defines no subcircuit {top_name}")
+
+
 def flat_region(layout, top, number):
     index = layout.find_layer(*number)
     if index is None:
@@ -154,6 +164,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("top")
     parser.add_argument("--layer-map", help="KLayout layer properties (default: the kit's, under $PDK_ROOT)")
+    parser.add_argument("--netlist", help="netlist that must define the top cell, so the GDS measured is the cell simulated")
     options = parser.parse_args(argv)
 
     try:
@@ -163,6 +174,8 @@ def main(argv=None):
                 raise KitRuleError("PDK_ROOT is not set and no --layer-map was given")
             map_path = str(Path(os.environ["PDK_ROOT"]) / LAYER_FILE)
         numbers = lookup(read_layer_map(map_path), FEOL_LAYERS + METAL_LAYERS, map_path)
+        if options.netlist:
+            defines(options.netlist, options.top)
         layout, top = load(options.gds, options.top)
         latchup_found = latchup(layout, top, numbers)
         spacing_found = wide_spacing(layout, top, numbers)
@@ -175,8 +188,8 @@ def main(argv=None):
         print(f"{rule:<7} {text} at ({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um")
     if len(found) > LISTED:
         print(f"(further {len(found) - LISTED} violations not listed)")
-    print(f"kit_rules.lu_b_violations = {len(latchup_found)}")
-    print(f"kit_rules.wide_space_violations = {len(spacing_found)}")
+    print(f"lu_b_violations = {len(latchup_found)}")
+    print(f"wide_space_violations = {len(spacing_found)}")
     return 0
 
 

@@ -11,49 +11,50 @@
 * ----------------------------------------------------------------------------
 * resistor string
 * ----------------------------------------------------------------------------
-* Every unit is 1 um wide. At code 17 the whole path holds about 600 um2 of
-* rppd, so the kit figure of 1.5 %um gives a path sigma near 0.075 %, and the
+* Every unit is 1 um wide. At code 17 the whole path holds about 540 um2 of
+* rppd, so the kit figure of 1.5 %um gives a path sigma near 0.08 %, and the
 * DCO against replica difference stays under 0.35 % at 3 sigma. Wider units
 * would add substrate capacitance along the path for little gain.
-* Lengths include the 2 x 35 Ohm heads of each unit. The nominal pole sits
-* near code 18.5, so that the slow corner, whose DCO needs the least
-* resistance, locks near DCO code 3 rather than on the bottom rail, and the
-* fast corner's filter code stays below 31.
-XRB1   B     base1 VSS rppd w=1u l=51.94u
-XRB2   base1 base2 VSS rppd w=1u l=51.94u
-XRB3   base2 base3 VSS rppd w=1u l=51.94u
-XRB4   base3 T0    VSS rppd w=1u l=51.94u
-XR0    T0    T1    VSS rppd w=1u l=3.56u
-XR1    T1    T2    VSS rppd w=1u l=3.62u
-XR2    T2    T3    VSS rppd w=1u l=3.69u
-XR3    T3    T4    VSS rppd w=1u l=3.77u
-XR4    T4    T5    VSS rppd w=1u l=3.84u
-XR5    T5    T6    VSS rppd w=1u l=3.92u
-XR6    T6    T7    VSS rppd w=1u l=3.98u
-XR7    T7    T8    VSS rppd w=1u l=4.06u
-XR8    T8    T9    VSS rppd w=1u l=4.14u
-XR9    T9    T10   VSS rppd w=1u l=4.23u
-XR10   T10   T11   VSS rppd w=1u l=4.31u
-XR11   T11   T12   VSS rppd w=1u l=4.38u
-XR12   T12   T13   VSS rppd w=1u l=4.47u
-XR13   T13   T14   VSS rppd w=1u l=4.56u
-XR14   T14   T15   VSS rppd w=1u l=4.65u
-XR15   T15   T16   VSS rppd w=1u l=4.73u
-XR16   T16   T17   VSS rppd w=1u l=4.82u
-XR17   T17   T18   VSS rppd w=1u l=4.91u
-XR18   T18   T19   VSS rppd w=1u l=5.01u
-XR19   T19   T20   VSS rppd w=1u l=5.10u
-XR20   T20   T21   VSS rppd w=1u l=5.20u
-XR21   T21   T22   VSS rppd w=1u l=5.30u
-XR22   T22   T23   VSS rppd w=1u l=5.40u
-XR23   T23   T24   VSS rppd w=1u l=5.50u
-XR24   T24   T25   VSS rppd w=1u l=5.60u
-XR25   T25   T26   VSS rppd w=1u l=5.71u
-XR26   T26   T27   VSS rppd w=1u l=5.81u
-XR27   T27   T28   VSS rppd w=1u l=5.93u
-XR28   T28   T29   VSS rppd w=1u l=6.04u
-XR29   T29   T30   VSS rppd w=1u l=6.16u
-XR30   T30   T31   VSS rppd w=1u l=6.27u
+* Lengths include the 2 x 35 Ohm heads of each unit. They are 10 % shorter
+* than the schematic alone would need, because the drawn core adds about
+* 110 fF of wiring to each plate and 100 fF to each drive end. On the
+* extracted core the slow corner, whose DCO needs the least resistance, then
+* locks above the bottom rail, and the fast corner's filter code stays below 31.
+XRB1   B     base1 VSS rppd w=1u l=46.67u
+XRB2   base1 base2 VSS rppd w=1u l=46.67u
+XRB3   base2 base3 VSS rppd w=1u l=46.67u
+XRB4   base3 T0    VSS rppd w=1u l=46.67u
+XR0    T0    T1    VSS rppd w=1u l=3.20u
+XR1    T1    T2    VSS rppd w=1u l=3.25u
+XR2    T2    T3    VSS rppd w=1u l=3.32u
+XR3    T3    T4    VSS rppd w=1u l=3.39u
+XR4    T4    T5    VSS rppd w=1u l=3.45u
+XR5    T5    T6    VSS rppd w=1u l=3.52u
+XR6    T6    T7    VSS rppd w=1u l=3.58u
+XR7    T7    T8    VSS rppd w=1u l=3.65u
+XR8    T8    T9    VSS rppd w=1u l=3.72u
+XR9    T9    T10   VSS rppd w=1u l=3.80u
+XR10   T10   T11   VSS rppd w=1u l=3.87u
+XR11   T11   T12   VSS rppd w=1u l=3.94u
+XR12   T12   T13   VSS rppd w=1u l=4.02u
+XR13   T13   T14   VSS rppd w=1u l=4.10u
+XR14   T14   T15   VSS rppd w=1u l=4.18u
+XR15   T15   T16   VSS rppd w=1u l=4.25u
+XR16   T16   T17   VSS rppd w=1u l=4.33u
+XR17   T17   T18   VSS rppd w=1u l=4.41u
+XR18   T18   T19   VSS rppd w=1u l=4.50u
+XR19   T19   T20   VSS rppd w=1u l=4.58u
+XR20   T20   T21   VSS rppd w=1u l=4.67u
+XR21   T21   T22   VSS rppd w=1u l=4.76u
+XR22   T22   T23   VSS rppd w=1u l=4.85u
+XR23   T23   T24   VSS rppd w=1u l=4.94u
+XR24   T24   T25   VSS rppd w=1u l=5.03u
+XR25   T25   T26   VSS rppd w=1u l=5.13u
+XR26   T26   T27   VSS rppd w=1u l=5.22u
+XR27   T27   T28   VSS rppd w=1u l=5.33u
+XR28   T28   T29   VSS rppd w=1u l=5.43u
+XR29   T29   T30   VSS rppd w=1u l=5.53u
+XR30   T30   T31   VSS rppd w=1u l=5.63u
 
 * ----------------------------------------------------------------------------
 * tap switches

@@ -13,7 +13,7 @@ from pathlib import Path
 from traces import TraceCase
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "kit_rules.py"
-FIGURE = re.compile(r"^kit_rules\.(\w+) = (\d+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(lu_b_violations|wide_space_violations) = (\d+)$", re.MULTILINE)
 
 ACTIV     = (1, 0)
 PSD       = (14, 0)
@@ -213,7 +213,7 @@ class SpacingTests(KitRuleCase):
         code, output, _ = self.run_rules(self.write_gds(lines(METAL1, 0.5, 0.20, 2.0)), "cell")
         self.assertEqual(code, 0)
         self.assertIn("M1.e    Metal1 space below 0.22 um at (2.000, 0.500; 4.000, 0.700) um", output)
-        self.assertLess(output.index("M1.e"), output.index("kit_rules."))
+        self.assertLess(output.index("M1.e"), output.index("lu_b_violations"))
 
 
 # ----------------------------------------------------------------------------
@@ -231,6 +231,21 @@ class RefusalTests(KitRuleCase):
     def test_missing_top_cell(self):
         self.assertRefused(self.write_gds(tie(0, 0)), "tisra_matched")
 
+    def test_netlist_without_the_cell(self):
+        netlist = self.folder / "other.spice"
+        netlist.write_text(".subckt other A B\n.ends other\n")
+        self.assertRefused(self.write_gds(tie(0, 0)), "cell", "--netlist", netlist)
+
+    def test_missing_netlist(self):
+        self.assertRefused(self.write_gds(tie(0, 0)), "cell", "--netlist", self.folder / "absent.spice")
+
+    def test_netlist_with_the_cell(self):
+        netlist = self.folder / "cell.spice"
+        netlist.write_text(".subckt cell A B\n.ends cell\n")
+        code, output, errors = self.run_rules(self.write_gds(tie(0, 0)), "cell", "--netlist", netlist)
+        self.assertEqual(code, 0, errors)
+        self.assertIn("lu_b_violations = 0", output)
+
     def test_layer_missing_from_the_map(self):
         layer_map = self.folder / "short.lyp"
         layer_map.write_text("<layer-properties><properties><name>Activ.drawing</name>"
@@ -241,7 +256,7 @@ class RefusalTests(KitRuleCase):
         path = self.write_gds(lines(METAL1, 0.5, 0.20, 2.0))
         run = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(path), "cell"], capture_output=True, text=True)
         self.assertEqual(run.returncode, 0, run.stderr)
-        self.assertIn("kit_rules.wide_space_violations = 1", run.stdout)
+        self.assertIn("wide_space_violations = 1", run.stdout)
         run = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(path), "absent"], capture_output=True, text=True)
         self.assertNotEqual(run.returncode, 0)
         self.assertEqual(FIGURE.findall(run.stdout), [])

@@ -24,7 +24,15 @@ def bus_changes(prefix, width, values):
     return signals
 
 
-def lock_run(folder, codes, locked_edge, extra=6, sample_edges=None, dco_edges=None, acc=400, tau=TAU):
+def reference_rows(stop, kicks=()):
+    """(time, VREFP, VREFN) at 0.78 V and 0.42 V, with (time, dp, dn) kicks of one point each."""
+    rows = [(index * 10e-9, 0.78, 0.42) for index in range(int(stop / 10e-9) + 1)]
+    for time, kick_p, kick_n in kicks:
+        rows.append((time, 0.78 + kick_p, 0.42 + kick_n))
+    return sorted(rows)
+
+
+def lock_run(folder, codes, locked_edge, extra=6, sample_edges=None, dco_edges=None, acc=400, tau=TAU, kicks=()):
     """Writes logic.vcd, replica.txt, monitor.txt and run.log of a lock run.
 
     codes[index] is the filter code after reference edge index. The DCO halts
@@ -44,6 +52,7 @@ def lock_run(folder, codes, locked_edge, extra=6, sample_edges=None, dco_edges=N
     write_vcd(folder / "logic.vcd", signals)
     step = step_ps * 1e-12
     write_rows(folder / "replica.txt", step_rows(tau, step, stop=step + 4e-6))
+    write_rows(folder / "references.txt", reference_rows(step + 4e-6, kicks))
     counts, skips = sample_edges or {}, dco_edges or {}
     lines = ["# period time_ns sample_edges dco_edges code acc error locked step"]
     for period in range(1, last_edge + 1):
@@ -55,6 +64,25 @@ def lock_run(folder, codes, locked_edge, extra=6, sample_edges=None, dco_edges=N
 
 
 class LockTests(TraceCase):
+    def test_reference_ripple_inside_the_lock_window(self):
+        # LOCKED after edge 30 sets the window from edge 15 (7.6 us) to the step
+        # at edge 31 (15.6 us); the larger kicks at 5 us and 15.7 us lie outside
+        kicks = [(5e-6, 9e-3, -9e-3), (10e-6, 1.5e-3, -0.5e-3), (12e-6, -0.2e-3, -2.5e-3), (15.7e-6, 8e-3, 8e-3)]
+        lock_run(self.folder, [16] * 40, 30, kicks=kicks)
+        figures = measure.lock_figures(self.folder)
+        self.assertAlmostEqual(figures["vrefp_ripple_mv"], 1.5, places=6)
+        self.assertAlmostEqual(figures["vrefn_ripple_mv"], 2.5, places=6)
+
+    def test_reference_ripple_needs_its_trace(self):
+        lock_run(self.folder, [16] * 40, 30)
+        (self.folder / "references.txt").unlink()
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_figures(self.folder)
+
+    def test_reference_ripple_needs_points_in_the_window(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.reference_ripple([(0.0, 0.78, 0.42), (1e-6, 0.78, 0.42), (2e-6, 0.78, 0.42)], 5e-6, 6e-6, (0.78, 0.42))
+
     def test_cycles_take_the_later_of_settling_and_lock_window(self):
         # the code is within 1 LSB from the period ending at edge 12, and the
         # 16 periods that set LOCKED after edge 30 begin with the one ending at 15

@@ -126,6 +126,46 @@ class CodeTests(TraceCase):
 
 
 # ----------------------------------------------------------------------------
+# DCO period against the replica's tau
+# ----------------------------------------------------------------------------
+def square_rows(period, stop, high=1.2, step=2e-9):
+    return [(index * step, high if (index * step) % period < period / 2 else 0.0) for index in range(int(stop / step))]
+
+
+class TauTests(TraceCase):
+    def write_run(self, period, tau):
+        write_rows(self.folder / "dco_clock.txt", square_rows(period, 10.5e-6))
+        write_rows(self.folder / "replica.txt", step_rows(tau, 7.2e-6, stop=10.5e-6, points=8000))
+
+    def test_period_and_tau_with_their_ratio(self):
+        self.write_run(520e-9, TAU)
+        figures = measure.tau_figures(self.folder)
+        self.assertApprox(figures["period_ns"], 520, rel=0, abs=0.1)
+        self.assertApprox(figures["tau_ns"], TAU * 1e9, rel=2e-3)
+        self.assertApprox(figures["period_per_tau"], 520e-9 / TAU, rel=2e-3)
+
+    def test_the_ratio_scales_with_tau_and_period(self):
+        self.write_run(520e-9, TAU)
+        single = measure.tau_figures(self.folder)["period_per_tau"]
+        self.write_run(520e-9, TAU * 1.5)
+        self.assertApprox(measure.tau_figures(self.folder)["period_per_tau"], single / 1.5, rel=5e-3)
+        self.write_run(1040e-9, TAU)
+        self.assertApprox(measure.tau_figures(self.folder)["period_per_tau"], single * 2, rel=5e-3)
+
+    def test_missing_clock_fails(self):
+        self.write_run(520e-9, TAU)
+        (self.folder / "dco_clock.txt").unlink()
+        with self.assertRaises(measure.MeasureError):
+            measure.tau_figures(self.folder)
+
+    def test_a_stopped_dco_fails(self):
+        self.write_run(520e-9, TAU)
+        write_rows(self.folder / "dco_clock.txt", [(index * 1e-7, 0.0) for index in range(105)])
+        with self.assertRaises(measure.MeasureError):
+            measure.tau_figures(self.folder)
+
+
+# ----------------------------------------------------------------------------
 # Whole bench outputs
 # ----------------------------------------------------------------------------
 class BenchOutputTests(TraceCase):
@@ -148,11 +188,14 @@ class BenchOutputTests(TraceCase):
                     for period in range(1, periods + 8)]
         (self.folder / "monitor.txt").write_text("\n".join(monitor) + "\n")
         write_rows(self.folder / "replica.txt", step_rows(TAU * 0.98, step_ps * 1e-12, stop=step_ps * 1e-12 + 4e-6))
+        write_rows(self.folder / "references.txt", [(index * 1e-7, 0.7812, 0.4195) for index in range(340)])
         figures = measure.lock_figures(self.folder)
         self.assertEqual(figures["code"], 17)
         self.assertEqual(figures["release"], 8)
         self.assertEqual(figures["cycles"], 8)
         self.assertApprox(figures["pole_error_pct"], (1 / 0.98 - 1) * 100, rel=0, abs=0.2)
+        self.assertApprox(figures["vrefp_ripple_mv"], 1.2, rel=0, abs=1e-6)
+        self.assertApprox(figures["vrefn_ripple_mv"], 0.5, rel=0, abs=1e-6)
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ first release. Kp is 1 code per count. The cold start then acquires for 8
 reference periods with Ki = 1/4 code per count, every start settles with
 Ki = 1/16 up to its 16th period, and the loop then tracks with Ki = 1/32. A
 holds while A + Kp e drives the DCO code past a rail. The DCO code is A + Kp e through a first-order
-sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 158/32 LSB,
+sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 198/32 LSB,
 and it moves only when A + OFFSET leaves the present code by more than 0.625
 LSB. LOCKED is set after 16 periods in a row with the filter code within
 1 LSB, |e| at most 2, A off both rails and A within 7/32 LSB of its value at
