@@ -46,7 +46,7 @@ clean:
 # Synthesised logic
 # ----------------------------------------------------------------------------
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-OFFSET        ?= 198
+OFFSET        ?= 264
 
 .PHONY: synth
 

@@ -28,6 +28,13 @@ TISRA-LOCK DCO period at each of the 32 codes
 * with up to 3.5 ns of scatter, against at most 0.4 % and 2.1 ns here.
 .option method=trap
 
+* 1 fF from every node to ground. Without it the sweep stopped with "Timestep
+* too small" at tt after 3 us to 16 us, at reltol 1e-3 and 1e-4 and with Gear
+* or trapezoidal integration, while the stacked nodes of the bridge's kit
+* cells drifted to 2.5 V to 3.5 V between reversals. With it the whole sweep
+* ran at tt in both methods, while slow and fast still stop part way.
+.option cshunt=1e-15
+
 * Code 0 runs from EN until settle, so that the drive regulator can bring VH
 * within 1 mV of its final level before the sweep, which the measurement
 * checks. The even codes are then swept up and the odd codes down, so that VH

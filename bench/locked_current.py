@@ -29,7 +29,7 @@ SAMPLE_PERIOD = PERIOD / 32
 # Restore and windows
 # ----------------------------------------------------------------------------
 # ACC_IN near the accumulator that the restored loop settles to at tt
-LOCK_ACC = 440
+LOCK_ACC = 504
 RESET_RISE = 200e-9
 LOAD_PULSE = (400e-9, 600e-9)
 PD_FALL = 800e-9

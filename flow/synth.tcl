@@ -5,7 +5,7 @@ yosys -import
 
 set root    [pwd]
 set out     $::env(SYNTH_OUT)
-set offset  [expr {[info exists ::env(OFFSET)] ? $::env(OFFSET) : 198}]
+set offset  [expr {[info exists ::env(OFFSET)] ? $::env(OFFSET) : 264}]
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set sources [lmap name {clock_gate pfd loop_filter sequencer decoder logic} {
     file join $root rtl tisra_$name.sv

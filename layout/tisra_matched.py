@@ -341,8 +341,14 @@ WELL_GAP = 2.90     # between actives in wells of different nets
 PITCH_CH = 0.50
 
 
-def device_width(l, ng):
-    return 0.3 + ng * (l + 0.38)
+# The kit draws a finger narrower than 0.3 um as a dog bone, its contacts on
+# 0.3 um pads and its gate 0.03 um further in.
+def pitch(w, l, ng):
+    return l + (0.44 if w / ng < 0.3 else 0.38)
+
+
+def device_width(w, l, ng):
+    return 0.3 + ng * pitch(w, l, ng)
 
 
 def channel(nets, bottom):
@@ -383,14 +389,14 @@ def block(devices, ports):
         for name, well, w, l, ng, drain, gate, source in group:
             if last_well and well != last_well:
                 x += WELL_GAP - GAP
-            finger = w / ng
+            finger, step = max(w / ng, 0.3), pitch(w, l, ng)
             y_act = n_top - finger if kind == "n" else p_low
             place("nmos" if kind == "n" else "pmos", x, y_act, w=um(w), l=um(l), ng=ng)
 
             # drains and sources
             for i in range(ng + 1):
                 net = drain if i % 2 else source
-                xs = x + 0.15 + i * (l + 0.38)
+                xs = x + 0.15 + i * step
                 track = tracks["sd", kind].get(net)
                 ends = [y_act, y_act + finger] + [y for y in (track, tie[kind] if net in ("VSS", well) else None) if y]
                 box(METAL[1], xs - 0.13, min(ends), xs + 0.13, max(ends))
@@ -398,11 +404,12 @@ def block(devices, ports):
                     land(("sd", kind), net, xs, track)
 
             # fingers joined by a bar with one contact
-            g1, g2 = x + 0.34, x + 0.34 + (ng - 1) * (l + 0.38) + l
+            g1 = x + (0.37 if w / ng < 0.3 else 0.34)
+            g2 = g1 + (ng - 1) * step + l
             xg = (g1 + g2) / 2
             bar = y_act + finger + 0.5 if kind == "n" else y_act - 0.5
             for i in range(ng):
-                gx = g1 + i * (l + 0.38)
+                gx = g1 + i * step
                 box(POLY, gx, bar, gx + l, y_act + finger / 2)
             box(POLY, min(g1, xg - 0.15), bar - 0.15, max(g2, xg + 0.15), bar + 0.15)
             box(CONT, xg - 0.08, bar - 0.08, xg + 0.08, bar + 0.08)
@@ -410,8 +417,8 @@ def block(devices, ports):
             box(METAL[1], xg - 0.15, min(bar, track) - 0.15, xg + 0.15, max(bar, track) + 0.15)
             land(("gate", kind), gate, xg, track)
 
-            spans.append((kind, well, x, x + device_width(l, ng)))
-            x += device_width(l, ng) + GAP
+            spans.append((kind, well, x, x + device_width(w, l, ng)))
+            x += device_width(w, l, ng) + GAP
             last_well = well
     right = max(span[3] for span in spans)
 
@@ -450,8 +457,8 @@ def block(devices, ports):
 def comparator_n():
     return block([
         # name   well    w     l     ng  drain        gate      source
-        ("MEN",  "n",    0.5,  1.0,  1,  "ENB",       "EN",     "VSS"),
-        ("MS",   "n",    4.0,  1.0,  2,  "FOOT",      "EN",     "VSS"),
+        ("MEN",  "n",    0.15, 0.13, 1,  "ENB",       "EN",     "VSS"),
+        ("MS",   "n",    1.2,  0.13, 1,  "FOOT",      "EN",     "VSS"),
         ("MT",   "n",    8.0,  2.0,  2,  "TAIL",      "BIAS_N", "FOOT"),
         ("M1",   "n",    8.0,  1.0,  2,  "X",         "P",      "TAIL"),
         ("M2",   "n",    8.0,  1.0,  2,  "D",         "VREFP",  "TAIL"),
@@ -475,7 +482,7 @@ def comparator_n():
 def comparator_p():
     return block([
         # name   well    w     l     ng  drain        gate      source
-        ("MEN",  "n",    0.5,  1.0,  1,  "ENB",       "EN",     "VSS"),
+        ("MEN",  "n",    0.15, 0.13, 1,  "ENB",       "EN",     "VSS"),
         ("MCD",  "n",    0.5,  1.0,  1,  "D",         "ENB",    "VSS"),
         ("MCX",  "n",    0.5,  1.0,  1,  "X",         "ENB",    "VSS"),
         ("ML",   "n",    4.0,  1.0,  4,  "X",         "D",      "VSS"),
@@ -493,14 +500,19 @@ def comparator_p():
         ("M6",   "VDDA", 2.0,  1.0,  2,  "DOWN_TRIP", "PR",     "VDDA"),
         ("MRP",  "VDDA", 0.5,  1.0,  1,  "PR",        "PR",     "VDDA"),
         ("MCR",  "VDDA", 0.5,  1.0,  1,  "PR",        "EN",     "VDDA"),
-        ("MEP",  "VDDA", 0.5,  1.0,  1,  "ENB",       "EN",     "VDDA"),
+        ("MEP",  "VDDA", 0.5,  1.0,  1,  "ENS",       "EN",     "VDDA"),
+        ("MED1", "VDDA", 0.15, 1.0,  1,  "END",       "END",    "ENS"),
+        ("MED2", "VDDA", 0.15, 1.0,  1,  "ENB",       "ENB",    "END"),
     ], ["P", "VREFN", "DOWN_TRIP", "BIAS_P", "EN"])
 
 
 def load_copy(node):
     return block([
         # name   well     w     l     ng  drain    gate      source
-        ("NT",   "n",     4.0,  2.0,  2,  "NTAIL", "BIAS_N", "VSS"),
+        ("NT",   "n",     4.12, 2.0,  2,  "NSINK", "BIAS_N", "VSS"),
+        ("NS1",  "n",     4.0,  0.13, 1,  "NTAIL", "ENABLE", "NMID"),
+        ("NS2",  "n",     4.0,  0.13, 1,  "NMID",  "ENABLE", "NSINK"),
+        ("ENN",  "n",     0.15, 12.0, 1,  "ENABLE", "BIAS_N", "VSS"),
         ("N1",   "n",     8.0,  1.0,  2,  "NX",    node,     "NTAIL"),
         ("N2",   "n",     8.0,  1.0,  2,  "ND",    "VREFP",  "NTAIL"),
         ("N2",   "n",     8.0,  1.0,  2,  "ND",    "VREFP",  "NTAIL"),
@@ -516,6 +528,7 @@ def load_copy(node):
         ("NL",   "VDDA",  1.5,  1.0,  3,  "NX",    "ND",     "VDDA"),
         ("NLX",  "VDDA",  0.5,  1.0,  1,  "NX",    "NX",     "VDDA"),
         ("NLD",  "VDDA",  2.0,  1.0,  4,  "ND",    "ND",     "VDDA"),
+        ("ENP",  "VDDA",  0.5,  4.0,  1,  "ENABLE", "BIAS_P", "VDDA"),
     ], [node, "VREFP", "VREFN", "BIAS_N", "BIAS_P"])
 
 

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_logic #(
-    parameter int OFFSET = 198
+    parameter int OFFSET = 264
 ) (
     input  logic        ref_clk,
     input  logic        sample_clk,

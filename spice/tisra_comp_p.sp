@@ -4,8 +4,10 @@
 .subckt tisra_comp_p IN REF OUT BIAS_P EN VDDA VSS
 
 * enable inverter
-XMEP  ENB   EN     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
-XMEN  ENB   EN     VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* A minimum NMOS leaks 0.3 nA at the fast corner with ENB high, a 0.5u/1u
+* device 7 nA.
+XMEP  ENS   EN     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMEN  ENB   EN     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u  pd=0.98u
 
 * tail, four 1 uA units behind the enable switch
 XMS   HEAD  ENB    VDDA VDDA sg13_lv_pmos w=8u   l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -54,4 +56,14 @@ XMCD  D     ENB    VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u
 XMCX  X     ENB    VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XMCR  PR    EN     VDDA VDDA sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XMO   OUT   ENB    VSS  VSS  sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+* enable level diodes
+* ENB holds the gates of three clamps in power-down, whose gate current at the
+* fast corner falls from 2.7 nA each at 1.32 V to 0.6 nA at 1.0 V. Two diodes
+* between the pull-up and ENB set that level. At the slow corner ENB reaches
+* only 0.59 V, which still turns the clamps on and leaves XMS partly on below
+* tail units that are off. The diodes are placed last, so that the mismatch
+* draws of the devices above stay as they were.
+XMED1 END   END    ENS  VDDA sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMED2 ENB   ENB    END  VDDA sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends tisra_comp_p

@@ -38,6 +38,20 @@ join it through the co-simulation's bridges, and SAMPLE_CLK carries nothing
 else. REF_CLK enters through a kit buffer and DCO_CLK leaves the DCO through
 one, because their edges are the phase that the PFD measures.
 
+The drawn core, tisra_matched, holds every device whose matching sets the
+pole: the four half arrays of the DCO and the replica, interleaved
+common-centroid with dummies at the row ends, both capacitor pairs in a
+cross-quad, both comparators and the three load copies with their input pairs
+split common-centroid. It measures 16,818 um2 (signoff's lvs check). The rest
+of the macro is estimated at about 34,000 um2: the logic's 1355 kit cells
+(18,000 um2 from the synthesis), the drive regulator's 20 pF of cap_cmim
+(about 13,000 um2) and the gate drivers, bridges, control and bias (about
+3,000 um2). That is about 0.05 mm2 against the 0.02 mm2 aimed at. `make layout` draws it with one KLayout script
+(layout/tisra_matched.py), and every bench of signoff/tisra_lock.toml runs on
+its extraction, with each coupling capacitor taken to ground on both nets.
+
+![drawn core](doc/layout.png)
+
 ## 2 Loop
 
 A cold start first presets A from the DCO's own frequency: warm-up runs the
@@ -47,7 +61,7 @@ first release. Kp is 1 code per count. The cold start then acquires for 8
 reference periods with Ki = 1/4 code per count, every start settles with
 Ki = 1/16 up to its 16th period, and the loop then tracks with Ki = 1/32. A
 holds while A + Kp e drives the DCO code past a rail. The DCO code is A + Kp e through a first-order
-sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 198/32 LSB,
+sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 264/32 LSB,
 and it moves only when A + OFFSET leaves the present code by more than 0.625
 LSB. LOCKED is set after 16 periods in a row with the filter code within
 1 LSB, |e| at most 2, A off both rails and A within 7/32 LSB of its value at
@@ -97,6 +111,8 @@ last line of SIGNOFF PASS from `signoff run` is signed off.
 |---------|--------------|
 | `make lock` | builds the logic and netlists, then runs the lock bench at tt and prints its figures |
 | `make test` | builds, then runs the tests of the measurement code in tests/ with unittest |
+| `make layout` | draws the core into build/gds/tisra_matched.gds |
+| `make crossings` | runs each block's shortest bench at the four crossings of the ranges and writes doc/crossings.rst |
 | `bash .ci/run` | installs what is missing, runs `make test` and `signoff run` on each configuration in signoff/ |
 
 ## 5 Layout of the project
@@ -107,6 +123,7 @@ last line of SIGNOFF PASS from `signoff run` is signed off.
 | rtl/ | the logic in SystemVerilog |
 | tb/ | the logic top with the bench monitor used in the co-simulated benches |
 | bench/ | ngspice decks, the relock and locked-current command benches and the measurement code |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | design review table and design failure notes |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
+| layout/ | the drawn core's layout script, the kit-rule script and the grounded-capacitor rewrite of its extraction |
+| doc/ | design review table, design failure notes, crossings table and the layout plot |
 | tests/ | tests of the measurement code, recorded cases and planted faults |

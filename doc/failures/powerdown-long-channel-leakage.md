@@ -24,4 +24,4 @@ Every off NMOS in tisra_bias and tisra_header is now a series pair of minimum-le
 
 ## 4 Still open
 
-The kit cells that stay on VDDA leak in power-down as well, because the minimum-length PMOS in every cell leaks 4.2 nA per micrometre at the fast corner. A cell draws 0.4 nA to 14 nA depending on its inputs. At the fast corner the direction latch and its buffers in tisra_dco_ctl take 29.0 nA, the logic of the DCO's bridge 14.9 nA, that of the replica's bridge 14.0 nA, and the replica's direction buffer 5.9 nA. These cells cannot sit behind a header without giving up the rail that keeps the latch's transients solvable, and the bridge logic also holds the power-down clamps of DP and DN.
+The kit cells that stay on VDDA leak in power-down as well, because the minimum-length PMOS in every cell leaks 4.2 nA per micrometre at the fast corner. The gates of tisra_dco_ctl are now drawn with 0.25 um PMOS and take 15.5 nA at the fast corner (29.0 nA before), and each bridge runs its cells from a switched rail and takes 0.8 nA. The replica's direction buffer (5.9 nA) is still a kit cell on VDDA.
