@@ -39,15 +39,17 @@ and is listed in the pending list (signoff/pending).
      - The bridges run from VH, made from VREFP by a ratio of rppd units in
        tisra_drive.
      - drive_stability row (drive_loop bench); lock at slow and fast. The
-       period against VDDA at a fixed code: not yet run.
+       dco_tau bench prints the period, tau and their ratio at one code
+       (1.804 at tt); its sweep of VDDA: not yet run.
    * - R3
      - A replica of two arrays in series into a grounded C has a second switch
        and TG bank near mid-rail, and four times the substrate weight.
      - serious
      - tisra_replica is the DCO's timing network again, with its own bridge,
        two arrays, the antiparallel pair and comparator load copies.
-     - pole_error_typical and pole_error rows (lock bench). DCO against
-       replica at slow and fast: not yet run.
+     - pole_error_typical and pole_error rows (lock bench), both on the
+       extracted core. DCO against replica at one code: dco_tau bench (tt
+       run); at slow and fast: not yet run.
    * - R4
      - The offset line counted one comparator, and the input gates loading P
        were in no line.
@@ -137,9 +139,11 @@ action taken.
    * - S4
      - The pole_error row can pass on the schematic, because no configuration
        runs the extracted core.
-     - The row is printed as a schematic figure in the models configuration.
-       The extracted-core configuration of kind analog is listed as pending.
-     - Extracted core: not yet built.
+     - tisra_matched is drawn, and every bench of the models configuration
+       runs on its extraction. signoff/tisra_matched.toml holds its DRC, LVS,
+       the kit-rule counts and dco_monotonic on Magic's full extraction.
+     - DRC and LVS pass; pole_error on the extracted core stands in the
+       pending list for the fast corner's railed filter code.
 
 3 Review of the first circuit
 =============================
@@ -192,10 +196,11 @@ the corners are marked "not yet run" and stand in the pending list.
        rail and by slow comparator edges. It now runs from VDDA behind a kit
        buffer on each comparator output.
      - dco_codes at tt, slow and fast with a 4 ns maximum step, and the lock
-       bench at each corner. The remaining Newton stops at the comparator
-       trips passed with rshunt of 1 TOhm in the sign-off options, and the
-       d_cosim output delay of 5 ns removed the time reversals. dco_codes
-       still stops at slow and fast, which stands in the pending list.
+       bench at each corner. The d_cosim output delay of 5 ns removed the
+       time reversals. The lock runs stopped at slow until the sign-off
+       options went to reltol 1e-4 (doc/failures, time-step stops); the code
+       sweep needs 1 fF on every node as well and still stops at slow and
+       fast, which stands in the pending list.
    * - L4
      - dco_codes started code 0 together with EN while VH was still 23 mV low,
        which stretched code 0 by about 4 % and read as a false non-monotonic
@@ -213,8 +218,8 @@ the corners are marked "not yet run" and stand in the pending list.
      - serious
      - The fit spans the DCO's window, VREFN/VH to VREFP/VH of the replica's
        step.
-     - Tests of the fit on a known exponential over that window. The effect
-       at slow is judged with the corners: not yet run.
+     - Tests of the fit on a known exponential over that window, and the
+       pole_error row at slow on the extracted core.
    * - L6
      - Kickback of the reference-side gates moved VREFP by +1.0 mV and VREFN by
        -1.5 mV at the trips.
@@ -225,8 +230,9 @@ the corners are marked "not yet run" and stand in the pending list.
        so the comparators take their references directly. The drive
        amplifier has its own 400 kOhm and 1 pF filter.
      - comp_delay prints the kick on REFP (0.19 mV) and REFN (-1.16 mV) at
-       tt. The remaining shift is systematic and enters OFFSET; its spread
-       over corners is judged with the corners.
+       tt, and the lock bench prints the largest departure of VREFP and
+       VREFN over the locked window (0.31 mV and 1.99 mV in a tt run on the
+       extracted core). The remaining shift is systematic and enters OFFSET.
    * - L7
      - The pole fit accepted a filter code that changed during the replica
        step.
@@ -260,8 +266,11 @@ the corners are marked "not yet run" and stand in the pending list.
      - Clamp P and N, or show by a run that they settle harmlessly.
      - The powerdown bench prints P, N, DP, DN and VH of both networks
        (1.3 mV on P and N at fast). Clamps on P and N were tried and
-       withdrawn, because dco_codes then read a false DCO_CLK pulse; the
-       power-down entered from a running DCO is not yet run.
+       withdrawn, because dco_codes then read a false DCO_CLK pulse. The
+       power-down current is 96.7 nA at fast on the extracted core, with
+       stacked or switched tails in the comparators and load copies and the
+       bridge and control gates behind their own switches. The power-down
+       entered from a running DCO is not yet run.
    * - L12
      - The lock bench loaded REP_OUTP and REP_OUTN with 50 fF that P and N do
        not carry.
@@ -288,7 +297,9 @@ the corners are marked "not yet run" and stand in the pending list.
        A holds while the DCO code is driven past a rail. The DCO halts only
        at the start of a rising half, so the first period after a release is
        whole. LOCKED restarts its 16-period window as soon as A leaves 7/32
-       LSB of the window's start. OFFSET is 158/32 LSB, set from a completed
-       lock at tt.
+       LSB of the window's start. A cold start presets A from the DCO's
+       last two warm-up periods, because the slow corner otherwise crept to
+       its lock point for over 70 periods. OFFSET is 264/32 LSB, set from a
+       completed lock on the extracted core at tt.
      - The lock bench, with the accumulator trace printed beside the
        figures.
