@@ -95,8 +95,8 @@ crossings: all
 
 extracted: $(BUILD)/extracted/tisra_matched_lumped.spice
 
-$(BUILD)/extracted/tisra_matched.spice: $(BUILD)/gds/tisra_matched.gds $(wildcard spice/tisra_*.sp)
-	signoff extract signoff/tisra_matched.toml tisra_matched
+$(BUILD)/extracted/tisra_matched.spice: $(BUILD)/gds/tisra_matched.gds layout/extract.toml $(wildcard spice/tisra_*.sp)
+	signoff extract layout/extract.toml tisra_matched
 
 $(BUILD)/extracted/tisra_matched_lumped.spice: $(BUILD)/extracted/tisra_matched.spice layout/lump_caps.py
 	$(PYTHON) layout/lump_caps.py $< $@
