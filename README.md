@@ -71,34 +71,37 @@ DCO halts at the start of a rising half, and rises on a REF_CLK edge.
 ## 3 Results
 
 The table below gives the state of every row of the specification and of the
-project's own comparator rows. All figures are on the schematic, from
-`signoff run signoff/tisra_lock.toml` inside `bash .ci/run` on a clean clone
-with an empty HOME, which ended SIGNOFF OPEN: every row that failed stands in
+project's own rows. The figures come from `signoff run` inside `bash .ci/run`
+on a clean clone of the commit that added the side-by-side configurations,
+with an empty HOME, on the extracted core (Magic's extraction with each
+coupling capacitor taken to ground). Every row that failed stands in
 signoff/pending, and nothing here is signed off.
 
 | row | limit | figure | status |
 |-----|-------|--------|--------|
-| pole_error_typical | within 2.5 % at tt | +0.39 % (filter code 19) | met |
-| cold_lock | at most 128 cycles | 17 at tt, 27 at fast; slow stops with "Timestep too small" at 39.6 us, still creeping to its lock point | pending (slow) |
-| pole_error | within 4 %, extracted, 5 samples | fast samples -2.00 % to +1.51 %, tt samples -1.62 % to +0.19 % (two stop); slow stops | pending (no extracted core) |
-| dco_monotonic | step above 0 ns | 4.55 ns at tt; slow and fast stop | pending |
-| relock_hot | at most 24 cycles | 14 at tt (pole +0.35 %), 13 at fast (pole +0.01 %); the lock at -20 C stops at slow | pending (slow) |
-| drive_stability | at least 45 degrees | 51.6 at tt, up to 64.3 over the corners | met |
-| powerdown_current | at most 100 nA | 265.6 nA at fast | pending |
-| locked_current | at most 120 uA | 106.7 uA at tt (VDDA 43.5 uA, logic on VDDD 62.1 uA) | met |
-| comparator_delay_n, _p | at most 5 ns | 9.9 to 11.5 ns over the corners | pending |
-| comparator_offset_n, _p | sigma at most 0.8 mV | 2.68 mV and 2.57 mV | pending |
+| pole_error_typical | within 2.5 % at tt | -0.41 % (filter code 24) | met |
+| cold_lock | at most 128 cycles | 16 at tt, 18 at slow, 16 at fast | met |
+| pole_error | within 4 %, 5 samples a corner | slow +1.76 % (samples -0.26 % to +1.66 %), tt -0.41 % (samples -2.58 % to +1.17 %, one voided as its code moved), fast +6.22 % (samples +5.9 % to +6.0 %, filter code on its rail of 31) | pending (fast) |
+| relock_hot | at most 24 cycles | 12 at tt (pole -0.41 %), 14 at slow (pole +1.30 %); withheld at fast, where the pole is +6.20 % | pending (fast) |
+| dco_monotonic | step above 0 ns | the code sweep stops with "Timestep too small" at every corner | pending |
+| drive_stability | at least 45 degrees | 51.9 at tt, 64.8 at slow, 62.6 at fast | met |
+| powerdown_current | at most 100 nA | 96.7 nA at fast | met |
+| locked_current | at most 120 uA | the bench did not finish within its 30 minutes at reltol 1e-4 | pending |
+| comparator_delay_n, _p | at most 5 ns | 10.0 to 10.7 ns and 11.3 to 11.7 ns over the corners | pending |
+| comparator_offset_n, _p | sigma at most 0.8 mV | 2.67 mV and 2.57 mV over 10 samples at tt | pending |
+| latchup_tie_reach, wide_line_space (drawn core) | 0 | 0 and 0 | met |
+| drawn core DRC and LVS | clean | clean, 16,818 um2 | met |
 | model_agreement, logic, flow | | not built | pending |
 
-The planted tap swap (tests/faults/swap_taps.patch) turned dco_monotonic to
--9.96 ns and -7.14 ns in that run, but signoff counts no catch while the row
-also fails without it at slow and fast, so the fault stands in the pending
-list.
+The planted layout fault (tests/faults/open_tap.patch) fails LVS and is
+caught. The planted tap swap changes the schematic and the layout together and
+LVS still matches, but it stays out of CI while dco_monotonic fails without
+it.
 
-One lock run at tt (40 reference periods, LOCKED after 32) took 459 CPU s,
-about 23 CPU s per simulated microsecond. The whole .ci/run took 2239 s
-(37 minutes) of wall time on 8 cores; its 33 ngspice runs add up to about
-199 CPU minutes, most of it the 18 lock runs and the relock runs.
+One lock run at tt on the extracted core (33 reference periods, LOCKED after
+31) took 1206 CPU s at reltol 1e-4, about 73 CPU s per simulated microsecond
+with seven other runs beside it. The whole .ci/run took 4666 s of wall time
+on 8 cores and ended SIGNOFF FAIL, because the locked-current bench timed out, which was not yet in the pending list; the lock runs alone add up to about 370 CPU minutes.
 
 ## 4 Use
 
