@@ -38,7 +38,9 @@ module tisra_sequencer (
     state_t     state;
     logic [2:0] periods;
     logic [2:0] edges;
-    logic       release_request, run_request, pd_n;
+    logic       release_request, run_request, pd_n, warm_done;
+
+    assign warm_done = tick && periods >= WARM_PERIODS - 1 && edges >= WARM_EDGES;
 
     // ------------------------------------------------------------------------
     // State machine in the sampling clock domain
@@ -60,7 +62,7 @@ module tisra_sequencer (
                 WARM: begin
                     if (tick && periods < 7) periods <= periods + 3'd1;
                     if (dco_edge && edges < 7) edges <= edges + 3'd1;
-                    if (tick && periods >= WARM_PERIODS - 1 && edges >= WARM_EDGES) begin
+                    if (warm_done) begin
                         state   <= HALT;
                         periods <= '0;
                     end
@@ -142,7 +144,7 @@ module tisra_sequencer (
             run_periods <= run_periods + 5'd1;
         end
 
-    assign preset  = cold && state == WARM && tick && periods >= WARM_PERIODS - 1 && edges >= WARM_EDGES;
+    assign preset  = cold && state == WARM && warm_done;
     assign acquire = cold && state == RUN && run_periods < ACQUIRE_PERIODS;
     assign settle  = state == RUN && run_periods < SETTLE_PERIODS;
 
