@@ -46,7 +46,6 @@ clean:
 # Synthesised logic
 # ----------------------------------------------------------------------------
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-OFFSET        ?= 264
 
 .PHONY: synth
 
@@ -54,7 +53,7 @@ synth: $(BUILD)/synth/tisra_logic_gates.sp
 
 $(BUILD)/synth/tisra_logic_gates.json: $(RTL) flow/synth.tcl
 	@mkdir -p $(@D)
-	SYNTH_OUT=$(@D) OFFSET=$(OFFSET) yosys -q -l $(@D)/synth.log -c flow/synth.tcl
+	SYNTH_OUT=$(@D) $(if $(OFFSET),OFFSET=$(OFFSET)) yosys -q -l $(@D)/synth.log -c flow/synth.tcl
 
 $(BUILD)/synth/tisra_logic_gates.sp: $(BUILD)/synth/tisra_logic_gates.json flow/netlist_to_spice.py
 	$(PYTHON) flow/netlist_to_spice.py $< $(STDCELL_SPICE) tisra_logic tisra_logic_gates > $@

@@ -61,7 +61,7 @@ XREPN      REP_DN   REP_N
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + VDDA 0 tisra_array
-XREPC      REP_P    REP_N    tisra_cap
+XREPC      REP_P    REP_N    tisra_cap_replica
 
 * route of VH to both bridges
 XWIRE      VH       0        cparasitic c=40f

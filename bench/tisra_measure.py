@@ -372,6 +372,9 @@ def codes_figures(folder):
 def lock_figures(folder, start=0.0):
     """Figures of a lock run, or {"loop_dead": why} when the loop did not lock."""
     folder = Path(folder)
+    stopped = monitor_stop(folder / "monitor_stop.txt")
+    if stopped:
+        return {"loop_dead": f"the monitor ended the run early: {stopped}"}
     vcd = read_vcd(folder / "logic.vcd")
     for name in ("ref_clk", "dco_clk", "step_d", "locked"):
         if name not in vcd:
@@ -456,6 +459,17 @@ def read_monitor(path):
     if not rows:
         raise MeasureError(f"{path} logs no period")
     return rows
+
+
+def monitor_stop(path):
+    """The monitor's reason for ending a run early, or "" when it wrote none."""
+    path = Path(path)
+    if not path.exists():
+        return ""
+    reason = path.read_text(errors="replace").strip()
+    if not reason:
+        raise MeasureError(f"{path} gives no reason")
+    return reason
 
 
 def monitor_counts(rows, release_time):

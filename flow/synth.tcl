@@ -5,7 +5,7 @@ yosys -import
 
 set root    [pwd]
 set out     $::env(SYNTH_OUT)
-set offset  [expr {[info exists ::env(OFFSET)] ? $::env(OFFSET) : 264}]
+set override [expr {[info exists ::env(OFFSET)] ? [list -G OFFSET=$::env(OFFSET)] : {}}]
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set sources [lmap name {clock_gate pfd loop_filter sequencer decoder logic} {
     file join $root rtl tisra_$name.sv
@@ -17,7 +17,7 @@ set sources [lmap name {clock_gate pfd loop_filter sequencer decoder logic} {
 # The clock gate is kept out of elaboration and replaced by the kit's
 # integrated clock gate, so that no loose latch and AND reach the clocks.
 read_liberty -lib $liberty
-read_slang -G OFFSET=$offset --top tisra_logic --blackboxed-module tisra_clock_gate {*}$sources
+read_slang {*}$override --top tisra_logic --blackboxed-module tisra_clock_gate {*}$sources
 
 set map [open $out/clock_gate_map.v w]
 puts $map "module tisra_clock_gate (input clk, input enable, output gated_clk);"

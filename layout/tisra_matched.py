@@ -286,7 +286,8 @@ def spine(low, low_supply):
 # ----------------------------------------------------------------------------
 # Cross-quad of the two antiparallel pairs: each of P, N, REP_OUTP and
 # REP_OUTN takes one top plate and one bottom plate, on opposite corners.
-CAP_W    = 25.82
+CAP_W    = {"dco": 25.82, "replica": 27.69}
+CAP_CELL = max(CAP_W.values())
 CAP_X    = 30.60    # origin of the left column
 CAP_GAP  = 6.00     # between plate rows, for the node lines
 CHANNEL  = {"P": 26.0, "N": 26.8, "REP_OUTP": 27.6, "REP_OUTN": 28.4}
@@ -294,17 +295,21 @@ QUAD     = {(0, 1): ("P", "N"), (1, 0): ("N", "P"),
             (0, 0): ("REP_OUTP", "REP_OUTN"), (1, 1): ("REP_OUTN", "REP_OUTP")}
 
 
+# The two pairs differ in size, so each plate is centred in a cell of the
+# larger size and both pairs keep their centroid at the middle of the quad.
 def capacitor_quad(low_y):
     lower = low_y + 0.6
-    gap_low = lower + CAP_W + 0.6
+    gap_low = lower + CAP_CELL + 0.6
     gap_top = gap_low + CAP_GAP
     upper = gap_top + 0.6
     lines = {net: gap_low + 2.10 + 0.60 * i for i, net in enumerate(CHANNEL)}
     right = 0
     for (col, row), (plate_top, plate_bottom) in QUAD.items():
-        ox, oy = CAP_X + col * (CAP_W + 2.2), (upper if row else lower)
-        place("cmim", ox, oy, w=um(CAP_W), l=um(CAP_W))
-        edge = oy - 0.3 if row else oy + CAP_W + 0.3
+        side = CAP_W["dco" if plate_top in ("P", "N") else "replica"]
+        inset = round((CAP_CELL - side) / 2, 3)
+        ox, oy = CAP_X + col * (CAP_CELL + 2.2) + inset, (upper if row else lower) + inset
+        place("cmim", ox, oy, w=um(side), l=um(side))
+        edge = oy - 0.3 if row else oy + side + 0.3
         island = gap_top - 1.1 if row else gap_low + 1.1
         plate_x, top_x = ox + 4.0 + 12.0 * (1 - row), ox + 10.0 + 12.0 * (1 - row)
 
@@ -313,7 +318,7 @@ def capacitor_quad(low_y):
         via_stack(plate_x, lines[plate_bottom], 3, 4)
 
         box(METAL[6], top_x - 0.82, island - 0.63, top_x + 0.82, island + 0.63)
-        box(METAL[6], top_x - 0.82, island, top_x + 0.82, oy + (1.0 if row else CAP_W - 1.0))
+        box(METAL[6], top_x - 0.82, island, top_x + 0.82, oy + (1.0 if row else side - 1.0))
         box(METAL[5], top_x - 0.5, island - 0.5, top_x + 0.5, island + 0.5)
         box(VIA[5], top_x - 0.21, island - 0.21, top_x + 0.21, island + 0.21)
         via_stack(top_x, island, 3, 4)
@@ -325,7 +330,7 @@ def capacitor_quad(low_y):
     for net, y in lines.items():
         hwire(4, CHANNEL[net], right, y, 0.30)
         via_stack(CHANNEL[net], y, 3, 4)
-    return upper + CAP_W + 0.6
+    return upper + CAP_CELL + 0.6
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_logic #(
-    parameter int OFFSET = 264
+    parameter int OFFSET = 16
 ) (
     input  logic        ref_clk,
     input  logic        sample_clk,
@@ -25,7 +25,7 @@ module tisra_logic #(
     logic              up, down, pfd_run, track, acquire, settle;
     logic [2:0]        ref_sync, dco_sync;
     logic [1:0]        up_sync, down_sync, pd_sync, load_sync;
-    logic              tick, dco_edge, load, preset;
+    logic              tick, dco_edge, load, preset, filter_clipped;
     logic [9:0]        preset_value;
     logic signed [6:0] error;
     logic [4:0]        dco_code;
@@ -79,7 +79,8 @@ module tisra_logic #(
         .error       (error),
         .acc         (acc),
         .dco_code    (dco_code),
-        .filter_code (code)
+        .filter_code (code),
+        .filter_clipped(filter_clipped)
     );
 
     tisra_sequencer sequencer (
@@ -94,6 +95,7 @@ module tisra_logic #(
         .error       (error),
         .acc         (acc),
         .filter_code (code),
+        .filter_clipped(filter_clipped),
         .ana_en      (ana_en),
         .dco_en      (dco_en),
         .pfd_run     (pfd_run),

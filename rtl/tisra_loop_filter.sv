@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_loop_filter #(
-    parameter int OFFSET = 264           // filter code offset in 1/32 LSB
+    parameter int OFFSET = 16            // filter code offset in 1/32 LSB
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -19,7 +19,8 @@ module tisra_loop_filter #(
     output logic signed [6:0] error,
     output logic [9:0]        acc,
     output logic [4:0]        dco_code,
-    output logic [4:0]        filter_code
+    output logic [4:0]        filter_code,
+    output logic              filter_clipped  // A + OFFSET beyond the filter code's range
 );
 
     // ------------------------------------------------------------------------
@@ -103,6 +104,13 @@ module tisra_loop_filter #(
         distance = $signed({3'b000, value}) + 13'(OFFSET) - $signed({3'b000, present, 5'd0});
         return distance > 13'(HOLD) || distance < -13'(HOLD) ? rounded(value) : present;
     endfunction
+
+    // The chip's filters would be told that they are calibrated while the code
+    // sits on a rail with the pole off, so the lock flag watches this.
+    logic signed [12:0] filter_target;
+
+    assign filter_target  = $signed({3'b000, acc}) + 13'(OFFSET);
+    assign filter_clipped = filter_target < -13'sd16 || filter_target >= 13'sd1008;
 
     always_ff @(posedge filter_clk or negedge rst_n)
         if (!rst_n) begin

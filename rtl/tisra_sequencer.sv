@@ -15,6 +15,7 @@ module tisra_sequencer (
     input  logic signed [6:0] error,
     input  logic [9:0]        acc,
     input  logic [4:0]        filter_code,
+    input  logic              filter_clipped,
     output logic              ana_en,
     output logic              dco_en,
     output logic              pfd_run,
@@ -106,12 +107,15 @@ module tisra_sequencer (
     assign warm_sum = {1'b0, period_last} + {1'b0, period_before};
 
     // ln(64/sum)/ln(1.0179) in 1/32 code, to second order in d = 64 - sum:
-    // 28.2 d + 0.22 d^2, within 0.6 code for sums of 44 to 84.
+    // 28.2 d + 0.22 d^2, within 0.6 code for sums of 44 to 84. The parabola
+    // turns back up below d = -56, so d is clipped to -32 to 31 first, where
+    // the preset already lies beyond both rails and is monotonic. Every term
+    // is 14 bits wide, so that no simulator or synthesis tool sizes d * d to d.
     function automatic logic [9:0] preset_of(input logic [7:0] sum);
-        logic signed [8:0]  d;
-        logic signed [13:0] value;
-        d     = 9'sd64 - $signed({1'b0, sum});
-        value = 14'sd512 + 14'(28 * d) + 14'(d >>> 2) + 14'((d * d) >>> 2);
+        logic signed [13:0] d, value;
+        d     = 14'sd64 - $signed({6'd0, sum});
+        d     = d < -14'sd32 ? -14'sd32 : d > 14'sd31 ? 14'sd31 : d;
+        value = 14'sd512 + 14'sd28 * d + (d >>> 2) + ((d * d) >>> 2);
         return value < 0 ? 10'd0 : value > 1023 ? 10'd1023 : value[9:0];
     endfunction
 
@@ -179,8 +183,9 @@ module tisra_sequencer (
     // Lock flag
     // ------------------------------------------------------------------------
     // Set after LOCK_PERIODS periods in a row with the filter code within 1 LSB,
-    // |e| at most 2, A off both rails and A within 7/32 LSB of its value at the
-    // start of the window. Any period that fails starts a new window there.
+    // |e| at most 2, A off both rails, A + OFFSET inside the filter code's range
+    // and A within 7/32 LSB of its value at the start of the window. Any period
+    // that fails starts a new window there.
     logic [4:0] window;
     logic [4:0] window_code;
     logic [9:0] window_acc;
@@ -188,7 +193,8 @@ module tisra_sequencer (
 
     assign code_near = {1'b0, filter_code} <= {1'b0, window_code} + 6'd1 && {1'b0, filter_code} + 6'd1 >= {1'b0, window_code};
     assign acc_still = {1'b0, acc} <= {1'b0, window_acc} + 11'd7 && {1'b0, acc} + 11'd7 >= {1'b0, window_acc};
-    assign steady    = error <= 2 && error >= -2 && acc != 10'd0 && acc != 10'd1023 && code_near && acc_still;
+    assign steady    = error <= 2 && error >= -2 && acc != 10'd0 && acc != 10'd1023 && !filter_clipped && code_near
+                       && acc_still;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

@@ -50,7 +50,7 @@ XRAN RDN REP_OUTN
 + RSB0 RSB1 RSB2 RSB3 RSB4 RSB5 RSB6 RSB7 RSB8 RSB9 RSB10 RSB11 RSB12 RSB13 RSB14 RSB15
 + RSB16 RSB17 RSB18 RSB19 RSB20 RSB21 RSB22 RSB23 RSB24 RSB25 RSB26 RSB27 RSB28 RSB29 RSB30 RSB31
 + VDDA VSS tisra_array
-XRC  REP_OUTP REP_OUTN tisra_cap
+XRC  REP_OUTP REP_OUTN tisra_cap_replica
 
 * The DCO carries both comparators on P and one load copy on N. The replica
 * gives each plate a load copy, so its two plates match as the DCO's do.
