@@ -7,6 +7,7 @@
     python3 bench/tisra_measure.py lock   RUN_FOLDER [START]
     python3 bench/tisra_measure.py codes  RUN_FOLDER
     python3 bench/tisra_measure.py tau    RUN_FOLDER
+    python3 bench/tisra_measure.py trips  RUN_FOLDER
 
 START is the time in seconds from which reference periods are counted (the
 release of RST_N). The relock bench (relock.py) calls lock_figures itself.
@@ -435,6 +436,84 @@ def tau_figures(folder):
     return {"period_ns": period * 1e9, "tau_ns": tau * 1e9, "period_per_tau": period / tau, "pole_error_pct": error}
 
 
+# ----------------------------------------------------------------------------
+# Trip delay of the free-running DCO
+# ----------------------------------------------------------------------------
+TRIP_COLUMNS = ("p", "vrefp", "vrefn", "up_trip", "down_trip", "dir", "dp", "dn", "vdda")
+TRIPS_FROM = 2e-6
+# Below the threshold of any trip input at every corner, so that every trip
+# reaches it before the reversal turns the comparator back.
+COMPARATOR_LEVEL = 0.3
+# A reversal later than this after its threshold crossing belongs to no trip.
+TRIP_WINDOW = 200e-9
+
+
+def crossings(rows, value, rising):
+    """Times where value(row) passes zero in one direction, interpolated."""
+    times = []
+    for previous, row in zip(rows, rows[1:]):
+        before, after = value(previous), value(row)
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            times.append(previous[0] + (row[0] - previous[0]) * before / (before - after))
+    return times
+
+
+def first_after(times, start, name):
+    later = [time for time in times if start <= time <= start + TRIP_WINDOW]
+    if not later:
+        raise MeasureError(f"no {name} within {TRIP_WINDOW * 1e9:.0f} ns of the trip at {start:.6g} s")
+    return later[0]
+
+
+def trip_delays(rows, start=TRIPS_FROM):
+    """Mean delays in ns of both trips from the threshold crossing of P.
+
+    A trip starts where P crosses its threshold. The comparator's delay ends
+    where its output passes COMPARATOR_LEVEL, the latch's where DIR passes
+    VDDA/2, and td where DP and DN cross. The bridge's share is the time from
+    DIR to the reversal. The overshoot is P's furthest excursion beyond the
+    threshold within the window, in mV.
+    """
+    at = {name: index for index, name in enumerate(("time",) + TRIP_COLUMNS)}
+    half = lambda name: lambda row: row[at[name]] - row[at["vdda"]] / 2
+    drive = lambda row: row[at["dp"]] - row[at["dn"]]
+    figures = {}
+    for side, threshold, output, rising in (("up", "vrefp", "up_trip", True), ("down", "vrefn", "down_trip", False)):
+        sign = 1 if rising else -1
+        trips = [time for time in crossings(rows, lambda row: row[at["p"]] - row[at[threshold]], rising)
+                 if start <= time <= rows[-1][0] - TRIP_WINDOW]
+        if len(trips) < 2:
+            raise MeasureError(f"{len(trips)} {side} trips after {start:.3g} s, at least 2 needed")
+        outputs = crossings(rows, lambda row: row[at[output]] - COMPARATOR_LEVEL, True)
+        latches = crossings(rows, half("dir"), not rising)
+        reversals = crossings(rows, drive, not rising)
+        parts = {"comparator": [], "latch": [], "bridge": [], "td": [], "overshoot": []}
+        for trip in trips:
+            output_time = first_after(outputs, trip, f"{output} edge")
+            latch_time = first_after(latches, trip, "DIR edge")
+            reversal = first_after(reversals, latch_time, "drive reversal")
+            parts["comparator"].append(output_time - trip)
+            parts["latch"].append(latch_time - trip)
+            parts["bridge"].append(reversal - latch_time)
+            parts["td"].append(reversal - trip)
+            span = [row for row in rows if trip <= row[0] <= trip + TRIP_WINDOW]
+            parts["overshoot"].append(max(sign * (row[at["p"]] - row[at[threshold]]) for row in span))
+        for name, values in parts.items():
+            mean = sum(values) / len(values)
+            if name == "overshoot":
+                figures[f"overshoot_{side}_mv"] = mean * 1e3
+            else:
+                figures[f"{name}_{side}_ns"] = mean * 1e9
+        figures[f"trips_{side}"] = len(trips)
+        figures[f"td_{side}_spread_ns"] = (max(parts["td"]) - min(parts["td"])) * 1e9
+    figures["td_ns"] = (figures["td_up_ns"] + figures["td_down_ns"]) / 2
+    return figures
+
+
+def trip_figures(folder):
+    return trip_delays(read_table(Path(folder) / "trips.txt", len(TRIP_COLUMNS)))
+
+
 def read_monitor(path):
     """Rows of the bench monitor's period log as dicts of ints (time_ns a float)."""
     path = Path(path)
@@ -504,7 +583,7 @@ def accumulator_trace(folder):
 
 
 def main(argv):
-    if len(argv) not in (3, 4) or argv[1] not in ("lock", "codes", "tau"):
+    if len(argv) not in (3, 4) or argv[1] not in ("lock", "codes", "tau", "trips"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
@@ -513,6 +592,8 @@ def main(argv):
             figures = codes_figures(argv[2])
         elif argv[1] == "tau":
             figures = tau_figures(argv[2])
+        elif argv[1] == "trips":
+            figures = trip_figures(argv[2])
         else:
             figures = lock_figures(argv[2], start)
             print(accumulator_trace(argv[2]))

@@ -4,7 +4,7 @@
 import math
 import unittest
 
-from traces import CASES, TAU, TraceCase, clock, constant_bus, measure, step_rows, write_rows, write_vcd
+from traces import CASES, TAU, TraceCase, clock, constant_bus, measure, step_rows, trip_rows, write_rows, write_vcd
 
 
 # ----------------------------------------------------------------------------
@@ -163,6 +163,43 @@ class TauTests(TraceCase):
         write_rows(self.folder / "dco_clock.txt", [(index * 1e-7, 0.0) for index in range(105)])
         with self.assertRaises(measure.MeasureError):
             measure.tau_figures(self.folder)
+
+
+# ----------------------------------------------------------------------------
+# Trip delay
+# ----------------------------------------------------------------------------
+class TripTests(TraceCase):
+    def test_delays_apart(self):
+        figures = measure.trip_delays(trip_rows(), start=0.0)
+        self.assertEqual(figures["trips_up"], 5)
+        self.assertEqual(figures["trips_down"], 4)
+        expected = {"comparator_up_ns": 10, "latch_up_ns": 14, "bridge_up_ns": 6, "td_up_ns": 20,
+                    "comparator_down_ns": 12, "latch_down_ns": 17, "bridge_down_ns": 7, "td_down_ns": 24,
+                    "td_ns": 22, "overshoot_up_mv": 20, "overshoot_down_mv": 20}
+        for name, value in expected.items():
+            self.assertApprox(figures[name], value, rel=0, abs=0.05)
+
+    def test_latch_ahead_of_comparator_half_level(self):
+        figures = measure.trip_delays(trip_rows(control=(-2e-9, -3e-9)), start=0.0)
+        self.assertApprox(figures["latch_up_ns"], 8, rel=0, abs=0.05)
+        self.assertApprox(figures["td_down_ns"], 16, rel=0, abs=0.05)
+
+    def test_start_drops_early_trips(self):
+        figures = measure.trip_delays(trip_rows(), start=2e-6)
+        self.assertEqual(figures["trips_up"], 3)
+        self.assertEqual(figures["trips_down"], 2)
+
+    def test_drive_that_never_reverses_fails(self):
+        rows = [row[:7] + (1.0, 0.0) + row[9:] for row in trip_rows()]
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_delays(rows, start=0.0)
+
+    def test_missing_or_short_trace_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_figures(self.folder)
+        write_rows(self.folder / "trips.txt", [row[:5] for row in trip_rows()])
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_figures(self.folder)
 
 
 # ----------------------------------------------------------------------------

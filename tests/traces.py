@@ -151,3 +151,46 @@ def dco_rows(periods, settle, first, growth, drift=0.0, drift_tau=2.2e-6, ripple
 
 def write_sweep(path, settle, first, growth, codes=32):
     path.write_text(f"settle {settle:.6E} first {first:.6E} growth {growth:.6g} codes {codes} order interleaved\n")
+
+
+def trip_rows(half=500e-9, halves=10, comparator=(10e-9, 12e-9), control=(4e-9, 5e-9), bridge=(6e-9, 7e-9),
+              step=0.5e-9, vdd=1.2, vh=1.0):
+    """Rows in the order of the trip delay bench for a DCO with known delays.
+
+    P ramps between 0.40 V and 0.80 V in straight halves, so it crosses VREFP
+    and VREFN 475 ns into each half and overshoots each by 20 mV. The first
+    tuple element of each delay is for the rising half, the second for the
+    falling half. Edges are 1 ns linear ramps centred on their times, except
+    the comparator outputs, which pass 0.3 V (a quarter of 1.2 V) at theirs.
+    """
+    def ramp(time, centre):
+        return min(max((time - centre) / 1e-9 + 0.5, 0.0), 1.0)
+
+    rows = []
+    for index in range(round(halves * half / step) + 1):
+        time = index * step
+        number = min(int(time // half), halves - 1)
+        phase = (time - number * half) / half
+        rising = number % 2 == 0
+        p = 0.40 + 0.40 * phase if rising else 0.80 - 0.40 * phase
+        up = down = 0.0
+        direction = 1.0
+        for previous in range(number + 1):
+            trip = previous * half + 0.95 * half
+            side = previous % 2
+            out = trip + comparator[side]
+            latch = out + control[side]
+            reverse = latch + bridge[side]
+            pulse = ramp(time, out + 0.25e-9) * (1 - ramp(time, out + 100e-9))
+            if side == 0:
+                up = max(up, pulse)
+                direction = 1 - ramp(time, latch)
+                drive = 1 - ramp(time, reverse)
+            else:
+                down = max(down, pulse)
+                direction = ramp(time, latch)
+                drive = ramp(time, reverse)
+        if number == 0 and time < 0.95 * half + comparator[0] + control[0] + bridge[0] - 1e-9:
+            drive = 1.0
+        rows.append((time, p, 0.78, 0.42, up * vdd, down * vdd, direction * vdd, drive * vh, (1 - drive) * vh, vdd))
+    return rows
