@@ -26,7 +26,7 @@ XB  DIR DRIVE_EN EN DP DN VH VDDA VSS tisra_bridge
 * The latch regenerates at every reversal. Fed from VDDS through the header,
 * it stopped ngspice with a time step too small about once every 20 us, with
 * or without decoupling on VDDS, so it sits on VDDA with the bridge logic.
-XCTL UP_TRIP DOWN_TRIP DCO_EN DIR DRIVE_EN DCO_CLK VDDA VSS tisra_dco_ctl
+XCTL UP_TRIP DOWN_TRIP DCO_EN EN DIR DRIVE_EN DCO_CLK VDDA VSS tisra_dco_ctl
 
 * wire loads, comparator outputs to the control
 XW1 UP_TRIP   VSS cparasitic c=5f

@@ -1,7 +1,7 @@
 * ============================================================================
 * tisra_dco_ctl.sp : direction latch, halt gating and DCO clock
 * ============================================================================
-.subckt tisra_dco_ctl UP_TRIP DOWN_TRIP DCO_EN DIR DRIVE_EN DCO_CLK VDDA VSS
+.subckt tisra_dco_ctl UP_TRIP DOWN_TRIP DCO_EN EN DIR DRIVE_EN DCO_CLK VDDA VSS
 
 * The gates are drawn here instead of taken from the kit, because they stay on
 * VDDA in power-down and every kit cell leaked 1.5 nA to 10 nA at the fast
@@ -10,33 +10,40 @@
 * of the kit cells' drive.
 
 * ----------------------------------------------------------------------------
-* Trip buffers
+* Trip inputs
 * ----------------------------------------------------------------------------
-* The comparator outputs rise over about 10 ns. Fed straight into the latch,
-* that slow edge let the latch regenerate while its input still moved, and
-* ngspice stopped with a time step too small at a 4 ns maximum step.
-XBU1N UP_MID     UP_TRIP   VSS    VSS  sg13_lv_nmos w=0.55u l=0.13u as=0.19p ad=0.19p ps=1.78u pd=1.78u
-XBU1P UP_MID     UP_TRIP   VDDA   VDDA sg13_lv_pmos w=1u    l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBU2N UP_BUF     UP_MID    VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XBU2P UP_BUF     UP_MID    VDDA   VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The comparator outputs rise at 50 mV/ns (slow) to 80 mV/ns (fast) through
+* mid-rail and reach it later at slow, so the level at which a trip is seen
+* sets td and its spread. A weak NMOS puts each input's threshold near
+* VDDA - |Vtp| (0.54 V at slow, 0.66 V at tt, 0.80 V at fast), which brings
+* td at slow and fast closer to tt.
+* The long NMOS also has the lower threshold at slow, which is what moves
+* the slow trip earlier, but it leaks 5.5 nA at the fast corner with VDDA
+* across it. A minimum-length footer opened by EN stops that in power-down.
+XTU1N UP_N       UP_TRIP   UP_F   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XTU2N UP_F       EN        VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTU1P UP_N       UP_TRIP   VDDA   VDDA sg13_lv_pmos w=1u    l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-XBD1N DOWN_MID   DOWN_TRIP VSS    VSS  sg13_lv_nmos w=0.55u l=0.13u as=0.19p ad=0.19p ps=1.78u pd=1.78u
-XBD1P DOWN_MID   DOWN_TRIP VDDA   VDDA sg13_lv_pmos w=1u    l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBD2N DOWN_BUF   DOWN_MID  VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XBD2P DOWN_BUF   DOWN_MID  VDDA   VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTD1N DOWN_N     DOWN_TRIP DOWN_F VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XTD2N DOWN_F     EN        VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTD1P DOWN_N     DOWN_TRIP VDDA   VDDA sg13_lv_pmos w=1u    l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Direction latch, set at VREFN, reset at VREFP
 * ----------------------------------------------------------------------------
-XQNA  DIR        UP_BUF    VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XQNB  DIR        DIR_N     VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XQPA  DIR_P      UP_BUF    VDDA   VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQPB  DIR        DIR_N     DIR_P  VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NAND pair with active-low inputs, DIR_N = NAND(UP_N, DIR) and
+* DIR = NAND(DOWN_N, DIR_N). The input PMOS are strong and the feedback PMOS
+* weak, so each half flips on a small dip of its slow input. The feedback
+* input is the upper device of each stack, because it switches last.
+XQNA  DIR_NS     UP_N      VSS    VSS  sg13_lv_nmos w=1u    l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQNB  DIR_N      DIR       DIR_NS VSS  sg13_lv_nmos w=1u    l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQPA  DIR_N      UP_N      VDDA   VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQPB  DIR_N      DIR       VDDA   VDDA sg13_lv_pmos w=0.5u  l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XQNNA DIR_N      DOWN_BUF  VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XQNNB DIR_N      DIR       VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XQNPA DIR_N_P    DOWN_BUF  VDDA   VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQNPB DIR_N      DIR       DIR_N_P VDDA sg13_lv_pmos w=2u   l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQNNA DIR_S      DOWN_N    VSS    VSS  sg13_lv_nmos w=1u    l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQNNB DIR        DIR_N     DIR_S  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQNPA DIR        DOWN_N    VDDA   VDDA sg13_lv_pmos w=2u    l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQNPB DIR        DIR_N     VDDA   VDDA sg13_lv_pmos w=0.5u  l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Halt at the start of a rising half while DCO_EN is low
