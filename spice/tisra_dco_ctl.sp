@@ -5,9 +5,9 @@
 
 * The gates are drawn here instead of taken from the kit, because they stay on
 * VDDA in power-down and every kit cell leaked 1.5 nA to 10 nA at the fast
-* corner through its minimum-length PMOS. The PMOS are 0.25 um long, which
-* leaks about a sixth as much per micrometre, and are made wider to keep most
-* of the kit cells' drive.
+* corner through its minimum-length PMOS. Every PMOS that holds VDDA off in
+* power-down is 0.25 um long, which leaks about a sixth as much per
+* micrometre, and is made wider to keep most of the kit cells' drive.
 
 * ----------------------------------------------------------------------------
 * Trip inputs
@@ -17,6 +17,7 @@
 * sets td and its spread. A weak NMOS puts each input's threshold near
 * VDDA - |Vtp| (0.54 V at slow, 0.66 V at tt, 0.80 V at fast), which brings
 * td at slow and fast closer to tt.
+
 * The long NMOS also has the lower threshold at slow, which is what moves
 * the slow trip earlier, but it leaks 5.5 nA at the fast corner with VDDA
 * across it. A minimum-length footer opened by EN stops that in power-down.

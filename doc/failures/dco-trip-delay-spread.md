@@ -26,6 +26,14 @@ Each trip input is an inverter with a weak 0.15u/0.5u NMOS and a 1u/0.13u PMOS, 
 | slow   | 11.01 / 13.58         | 18.26 / 20.53  | 0.95 / 1.07       | 19.21 / 21.60 | 20.41 |
 | fast   | 8.53 / 11.68          | 17.10 / 19.98  | 0.43 / 0.46       | 17.53 / 20.44 | 18.99 |
 
-td at slow is 0.65 ns shorter and 1.67 ns above tt instead of 2.87 ns, and the range over the three corners fell from 4.1 ns to 1.7 ns. td at tt is 0.55 ns longer, which moves the DCO's lock code down by about 0.2.
+td at slow is 0.65 ns shorter and 1.67 ns above tt instead of 2.87 ns, and the range over the three corners fell from 4.1 ns to 1.7 ns. td at tt is 0.55 ns longer. The dco_tau deck at tt, run with a 1 ns maximum step because it stops at a trip with its 4 ns step, gives a period of 1.8166 tau against 1.8151 tau before.
+
+The cold lock at reltol 1e-4 without mismatch samples gave the figures below, with A in 1/32 code. A moved by -0.19 code at tt, +0.25 at slow and -0.63 at fast, as the change of k td predicts at 7.8 ns a code, so the DCO's codes over the corners draw 0.9 code closer together. The pole errors barely move, because a 0.3 code shift at slow is below the filter code's step and hysteresis, and fast still sits on the filter code's rail (the capacitor ratio of the architecture, section 4, is not yet in).
+
+| corner | cycles, before / after | filter code | A, before / after | pole error %, before / after |
+|--------|------------------------|-------------|-------------------|------------------------------|
+| tt     | 16 / 16                | 24 / 24     | 504 / 498         | -0.41 / -0.40                |
+| slow   | 18 / 16                | 13 / 13     | 163 / 171         | +1.76 / +1.78                |
+| fast   | 16 / 15                | 31 / 31     | 846 / 826         | +6.22 / +6.16                |
 
 The long NMOS leaks 5.5 nA at the fast corner with VDDA across it (the minimum-length 0.55u device 1.0 nA), and without a guard the power-down current rose to 102.5 nA. A 0.5u/0.13u footer under each input, opened by EN, brought it to 91.9 nA at fast (96.7 nA before).
