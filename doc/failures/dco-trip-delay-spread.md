@@ -36,4 +36,6 @@ The cold lock at reltol 1e-4 without mismatch samples gave the figures below, wi
 | slow   | 18 / 16                | 13 / 13     | 163 / 171         | +1.76 / +1.78                |
 | fast   | 16 / 15                | 31 / 31     | 846 / 826         | +6.22 / +6.16                |
 
+Run side by side on the same machine, the tt lock took 1083 CPU s against 1189 s (27,558 accepted time points against 30,040), and the slow lock 1069 CPU s for 19.6 us against 1176 s for 20.6 us.
+
 The long NMOS leaks 5.5 nA at the fast corner with VDDA across it (the minimum-length 0.55u device 1.0 nA), and without a guard the power-down current rose to 102.5 nA. A 0.5u/0.13u footer under each input, opened by EN, brought it to 91.9 nA at fast (96.7 nA before).
