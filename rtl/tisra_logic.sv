@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_logic #(
-    parameter int OFFSET = 16
+    parameter int OFFSET = 34
 ) (
     input  logic        ref_clk,
     input  logic        sample_clk,

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module tisra_loop_filter #(
-    parameter int OFFSET = 16            // filter code offset in 1/32 LSB
+    parameter int OFFSET = 34            // filter code offset in 1/32 LSB
 ) (
     input  logic              clk,
     input  logic              rst_n,

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_logic_cases.py : preset, lock flag and monitor stops in Icarus
 # ============================================================================
+import re
 import subprocess
 import unittest
 from pathlib import Path
@@ -10,6 +11,9 @@ from traces import TraceCase, measure
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 SOURCES = RTL + [ROOT / "tb/tisra_cosim.sv", ROOT / "tests/logic/tisra_stand_in.sv"]
+
+# the product's filter code offset, in 1/32 LSB
+PRODUCT_OFFSET = int(re.search(r"parameter int OFFSET = (-?\d+)", (ROOT / "rtl/tisra_logic.sv").read_text())[1])
 
 # DCO periods at code 16 for each case, in ns
 SLOW_200 = 1562.5        # two warm-up periods of 100 sampling cycles each
@@ -23,6 +27,7 @@ class LogicCases(TraceCase):
 
         ends says whether the monitor must end the run before LIMIT periods.
         """
+        parameters = {"OFFSET": PRODUCT_OFFSET} | parameters
         options = [f"-Ptisra_stand_in.{name}={value}" for name, value in parameters.items()]
         image = self.folder / "stand_in.vvp"
         subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "tisra_stand_in", *options, "-o", str(image),

@@ -6,7 +6,7 @@
 module tisra_stand_in #(
     parameter real PERIOD_16 = 500.0,    // DCO period at code 16, ns
     parameter real GAIN      = 1.0179,   // period ratio per code
-    parameter int  OFFSET    = 16,
+    parameter int  OFFSET    = 0,
     parameter real DIES_AT   = 0.0,      // ns, 0 for a DCO that never stops
     parameter int  RAIL      = 16,       // the monitor's rail periods
     parameter int  LIMIT     = 200       // reference periods before giving up

@@ -23,3 +23,7 @@ Attempt 3 shows that the circuit's state at the stop is solvable and that the st
 ## 3 Status
 
 No circuit change has removed the stop. A cure has to keep the first Newton solve at a trip from diverging, either by a circuit whose trip edges force short steps before the latch flips or by a smaller maximum step around the trips. The trip_delay bench runs with a 1 ns maximum step, which also places its edges to about 0.1 ns.
+
+## 4 Whole runs with a tighter charge tolerance
+
+The cold lock with reltol = 1e-3 and chgtol = 1e-16, with the new DCO control and the larger replica capacitor (`signoff sim signoff/tisra_lock.toml lock --corner C --samples 0` on a copy of the configuration), stopped at 0.606 us at slow. At tt and fast it had run 9.6 us and 10.1 us in the same wall time as the reltol 1e-4 run beside it had run 10.6 us, so it saved no time, and the two were ended there. The configurations stay at reltol 1e-4.
