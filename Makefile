@@ -16,11 +16,15 @@ all: rtl netlists synth layout extracted
 # ----------------------------------------------------------------------------
 # Logic for the co-simulated benches
 # ----------------------------------------------------------------------------
-rtl: $(BUILD)/rtl/tisra_cosim.vvp
+rtl: $(BUILD)/rtl/tisra_cosim.vvp $(BUILD)/rtl/dco_sweep.vvp
 
 $(BUILD)/rtl/tisra_cosim.vvp: $(RTL) tb/tisra_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s tisra_cosim -o $@ $^
+
+$(BUILD)/rtl/dco_sweep.vvp: tb/dco_sweep.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s dco_sweep -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Generated netlists

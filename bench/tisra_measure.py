@@ -238,9 +238,14 @@ def pole_fit(rows, step_time, window=None):
 # ----------------------------------------------------------------------------
 CODES = 32
 DRIVE_SETTLED = 1e-3
+EDGES = 5
 # The tap selects reach the array through the gate inverters a few ns after the
 # bench's edge, so a period must start this much later to count for the new code.
 SELECT_DELAY = 10e-9
+# The counter logs each change after the DCO_CLK edge that it counted, late by
+# the input cell, the bridge's 1 ns and at most one 4 ns time step. A change
+# later than this means that the counter missed an edge.
+CHANGE_LAG = 20e-9
 
 
 def rising_crossings(rows, level, column=1):
@@ -263,16 +268,6 @@ def window_period(edges, start, stop, name="the window"):
     if len(inside) < 2:
         raise MeasureError(f"{name}: {len(inside)} whole DCO_CLK periods after its change, at least 2 needed")
     return (inside[-1][1] - inside[0][0]) / len(inside)
-
-
-def code_periods(edges, changes):
-    """Period of each code, in s, code n holding from changes[n] to changes[n + 1].
-
-    Only whole periods that start after the change count. Their mean divides
-    by their number the error of an edge that the time step places late or
-    early.
-    """
-    return [window_period(edges, begin, end, f"code {code}") for code, (begin, end) in enumerate(zip(changes, changes[1:]))]
 
 
 def smallest_step(periods):
@@ -298,75 +293,159 @@ def period_mean(rows, begin, end, column=1):
     return area / (end - begin)
 
 
+def falling_crossings(rows, level, column=1):
+    """Times where one trace of the rows falls through level, interpolated."""
+    inverted = [[row[0]] + [-value for value in row[1:]] for row in rows]
+    return rising_crossings(inverted, -level, column)
+
+
 def read_sweep(path):
-    """(settle, first, growth, codes) from the line 'settle S first W growth G codes N order interleaved'."""
+    """(settle, edges, codes) from the line 'settle S edges E codes N order interleaved'."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no sweep file {path}")
     words = path.read_text(errors="replace").split()
-    if len(words) != 10 or words[0::2] != ["settle", "first", "growth", "codes", "order"] or words[9] != "interleaved":
-        raise MeasureError(f"{path} is not 'settle S first W growth G codes N order interleaved'")
+    if len(words) != 8 or words[0::2] != ["settle", "edges", "codes", "order"] or words[7] != "interleaved":
+        raise MeasureError(f"{path} is not 'settle S edges E codes N order interleaved'")
     try:
-        settle, first, growth, codes = float(words[1]), float(words[3]), float(words[5]), int(words[7])
+        settle, edges, codes = float(words[1]), int(words[3]), int(words[5])
     except ValueError:
         raise MeasureError(f"{path} holds a value that is not a number") from None
-    if not (settle > 0 and first > 0 and growth >= 1 and codes > 0):
+    if not (settle > 0 and edges > 0 and codes > 0):
         raise MeasureError(f"{path} holds an impossible sweep")
-    return settle, first, growth, codes
+    return settle, edges, codes
 
 
-def sweep_windows(settle, first, growth, codes):
-    """(code, start, end) of each window in time order, the closing window of code 0 last.
+def sweep_order(codes):
+    """Codes in sweep order: even codes up, odd codes down, and code 0 again to close."""
+    return list(range(0, codes, 2)) + list(range(codes - 1 - codes % 2, 0, -2)) + [0]
 
-    The even codes are swept up and the odd codes down, so no step exceeds two
-    codes and the sweep ends next to code 0. Code n holds for first growth**n.
+
+def read_counter(path):
+    """(start, code, at_rising) of each window the counter began, and the times it finished.
+
+    The counter logs one line a window, 'time_ns window code edge', where edge
+    is the DCO_CLK edge that it counted last, and a line with code 'done'
+    where it finished.
     """
-    windows, start = [], settle
-    for code in list(range(0, codes, 2)) + list(range(codes - 1 - codes % 2, 0, -2)) + [0]:
-        windows.append((code, start, start + first * growth ** code))
-        start = windows[-1][2]
-    return windows
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no counter log {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split() != ["#", "time_ns", "window", "code", "edge"]:
+        raise MeasureError(f"{path} has no counter header")
+    windows, finished = [], []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != 4 or words[3] not in ("rising", "falling") or finished:
+            raise MeasureError(f"{path}:{number}: not 'time_ns window code edge'")
+        try:
+            time, window = float(words[0]) * 1e-9, int(words[1])
+            code = None if words[2] == "done" else int(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if window != len(windows) or not math.isfinite(time) or (windows and time <= windows[-1][0]):
+            raise MeasureError(f"{path}:{number}: window {window} at {time:.6g} s is out of sequence")
+        if code is None:
+            finished.append(time)
+        else:
+            windows.append((time, code, words[3] == "rising"))
+    return windows, finished
+
+
+def counter_windows(windows, finished, codes):
+    """The counter's windows and its finish, which must follow the interleaved
+    order with the edges alternating from a falling edge at the first window."""
+    if not windows:
+        raise MeasureError("the counter never started")
+    order = sweep_order(codes)
+    selected = [code for _, code, _ in windows]
+    if not finished:
+        raise MeasureError(f"the counter did not finish: it reached window {len(windows)} of {len(order)} "
+                           f"(code {selected[-1]}) at {windows[-1][0]:.6g} s")
+    if selected != order:
+        raise MeasureError(f"the counter selected {selected}, not the interleaved order")
+    for index, (time, _, at_rising) in enumerate(windows):
+        if at_rising != (index % 2 == 1):
+            raise MeasureError(f"window {index} at {time:.6g} s follows the wrong DCO_CLK edge")
+    return windows, finished[0]
+
+
+def window_edges(rises, falls, start, end, at_rising, name):
+    """The three like edges of one window, rising after a change at a falling
+    edge and falling after a change at a rising edge.
+
+    The change must follow an edge of the other kind, and the window must
+    hold exactly two edges of that kind and end just after its third like
+    edge, so that a lost or false edge fails.
+    """
+    like, other = (falls, rises) if at_rising else (rises, falls)
+    before = [time for time in rises + falls if time <= start]
+    if not before:
+        raise MeasureError(f"{name}: no DCO_CLK edge before its start at {start:.6g} s")
+    trigger = max(before)
+    if trigger not in other or start - trigger > CHANGE_LAG:
+        raise MeasureError(f"{name}: the change at {start:.6g} s does not follow a "
+                           f"{'rising' if at_rising else 'falling'} DCO_CLK edge within {CHANGE_LAG * 1e9:.0f} ns")
+    inside = [time for time in like if start < time <= end]
+    between = [time for time in other if start < time <= end]
+    if len(inside) != 3 or len(between) != 2:
+        raise MeasureError(f"{name}: {len(inside)} like and {len(between)} other DCO_CLK edges from "
+                           f"{start:.6g} s to {end:.6g} s, not 3 and 2")
+    if end - inside[-1] > CHANGE_LAG:
+        raise MeasureError(f"{name}: its end at {end:.6g} s does not follow its third like edge")
+    return inside
 
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 def codes_figures(folder):
-    settle, first, growth, codes = read_sweep(Path(folder) / "dco_codes_sweep.txt")
-    if codes != CODES:
-        raise MeasureError(f"the sweep covers {codes} codes, not {CODES}")
-    windows = sweep_windows(settle, first, growth, codes)
-    end = windows[-1][2]
-    rows = read_table(Path(folder) / "dco_codes.txt", 2)
+    folder = Path(folder)
+    settle, edges, codes = read_sweep(folder / "dco_codes_sweep.txt")
+    if codes != CODES or edges != EDGES:
+        raise MeasureError(f"the sweep covers {codes} codes at {edges} edges a code, not {CODES} at {EDGES}")
+    windows, finished = counter_windows(*read_counter(folder / "dco_sweep.txt"), codes)
+    if windows[0][0] < settle:
+        raise MeasureError(f"the sweep began at {windows[0][0]:.6g} s, before its settling time of {settle:.6g} s")
+    rows = read_table(folder / "dco_codes.txt", 2)
     if not all(math.isfinite(value) for row in rows for value in row):
         raise MeasureError("the DCO trace holds a value that is not finite")
-    if abs(rows[-1][0] - end) > 1e-9:
-        raise MeasureError(f"the DCO trace ends at {rows[-1][0]:.6g} s, the sweep at {end:.6g} s")
+    if rows[-1][0] < finished:
+        raise MeasureError(f"the DCO trace ends at {rows[-1][0]:.6g} s, before the counter finished at {finished:.6g} s")
     high = max(row[2] for row in rows)
     if high < 0.5:
         raise MeasureError(f"DCO_CLK never rose above {high:.3g} V")
-    edges = rising_crossings(rows, high / 2, column=2)
+    rises, falls = rising_crossings(rows, high / 2, column=2), falling_crossings(rows, high / 2, column=2)
+
+    # two whole periods after each change
+    ends = [start for start, _, _ in windows[1:]] + [finished]
+    measured = []
+    for index, ((start, code, at_rising), end) in enumerate(zip(windows, ends)):
+        name = "closing window" if index == len(windows) - 1 else f"code {code}"
+        measured.append(window_edges(rises, falls, start, end, at_rising, name))
+    periods = [0.0] * codes
+    for (_, code, _), inside in zip(windows[:-1], measured[:-1]):
+        periods[code] = (inside[-1] - inside[0]) / 2
 
     # VH ripples with the DCO, so its level is a mean over a whole period. The
     # closing window returns to code 0 from code 1 at the end of the sweep,
     # which gives the level that VH settles to under the first window's load.
-    before = [(begin, stop) for begin, stop in zip(edges, edges[1:]) if stop <= settle]
-    closing = whole_periods(edges, *windows[-1][1:])
-    if not before or not closing:
-        raise MeasureError("no whole DCO_CLK period before the sweep or in its closing window")
-    start_level, settled = period_mean(rows, *before[-1]), period_mean(rows, *closing[-1])
+    before = [(begin, stop) for begin, stop in zip(rises, rises[1:]) if stop <= windows[0][0]]
+    if not before:
+        raise MeasureError("no whole DCO_CLK period before the sweep")
+    start_level, settled = period_mean(rows, *before[-1]), period_mean(rows, *measured[-1][1:])
     if abs(start_level - settled) > DRIVE_SETTLED:
         raise MeasureError(f"VH was {(start_level - settled) * 1e3:+.2f} mV from its settled {settled:.4f} V "
                            f"when the sweep began, more than {DRIVE_SETTLED * 1e3:.0f} mV")
 
-    measured = {code: window_period(edges, start, stop, f"code {code}") for code, start, stop in windows[:-1]}
-    periods = [measured[code] for code in range(codes)]
     step, code = smallest_step(periods)
     figures = {f"period_ns_{index}": period * 1e9 for index, period in enumerate(periods)}
     return figures | {"min_step_ns": step * 1e9, "min_step_code": code,
                       "gain_pct_per_code": ((periods[-1] / periods[0]) ** (1 / (codes - 1)) - 1) * 100,
-                      "period_ns_0_closing": window_period(edges, *windows[-1][1:], "closing window") * 1e9,
-                      "vh_settled_v": settled, "vh_start_error_mv": (start_level - settled) * 1e3}
+                      "period_ns_0_closing": (measured[-1][-1] - measured[-1][0]) / 2 * 1e9,
+                      "vh_settled_v": settled, "vh_start_error_mv": (start_level - settled) * 1e3,
+                      "sweep_us": (finished - windows[0][0]) * 1e6}
 
 
 def lock_figures(folder, start=0.0):
@@ -511,6 +590,8 @@ def main(argv):
         start = float(argv[3]) if len(argv) == 4 else 0.0
         if argv[1] == "codes":
             figures = codes_figures(argv[2])
+            figures["time_reversals"] = time_reversals(Path(argv[2]) / "run.log")
+            figures["cpu_s"] = cpu_seconds(Path(argv[2]) / "run.log")
         elif argv[1] == "tau":
             figures = tau_figures(argv[2])
         else:

@@ -112,18 +112,6 @@ class CodeTests(TraceCase):
         self.assertApprox(measure.smallest_step([1.0, 1.1, 1.5, 1.8]), (0.1, 0))
         self.assertApprox(measure.smallest_step([1.0, 1.2, 1.1, 1.5])[0], -0.1)
 
-    def test_code_periods_average_the_whole_periods_of_each_window(self):
-        window = 2e-6
-        edges = []
-        for code in range(4):
-            period = 400e-9 + 10e-9 * code
-            edges += [code * window + 100e-9 + index * period for index in range(4)]
-        changes = [code * window for code in range(5)]
-        periods = measure.code_periods(edges, changes)
-        self.assertApprox(periods, [400e-9, 410e-9, 420e-9, 430e-9])
-        with self.assertRaises(measure.MeasureError):
-            measure.code_periods(edges[:-3], changes)
-
 
 # ----------------------------------------------------------------------------
 # DCO period against the replica's tau

@@ -151,3 +151,91 @@ def dco_rows(periods, settle, first, growth, drift=0.0, drift_tau=2.2e-6, ripple
 
 def write_sweep(path, settle, first, growth, codes=32):
     path.write_text(f"settle {settle:.6E} first {first:.6E} growth {growth:.6g} codes {codes} order interleaved\n")
+
+
+def sweep_run(periods, settle, lag=3e-9, delay=5e-9, drift=0.0, drift_tau=2.2e-6, ripple=5e-3, step=4e-9, high=1.2, duty=0.45,
+              edges_per_code=5):
+    """Rows of (time, VH, DCO_CLK) and the counter's changes, as the DCO codes bench records them.
+
+    The counter starts at the first falling edge after settle, counts both
+    edges and logs the next code in sweep order lag after every fifth edge.
+    The code reaches the DCO delay later. The DCO's phase advances at the rate of the code in force, so the
+    half period in which a change falls mixes two codes. VH carries a
+    triangular ripple locked to the DCO and is drift low at settle,
+    recovering with drift_tau. The changes are (time, code, at_rising), the
+    last one with code None where the counter finishes.
+    """
+    order = measure.sweep_order(len(periods))
+    changes, pending = [], []
+    code, count, window, active = 0, 0, 0, False
+    edges, time, rising = [], 100e-9, True
+    while True:
+        edges.append((time, rising))
+        if not active:
+            active = time >= settle and not rising
+            if active:
+                changes.append((time + lag, 0, False))
+        else:
+            count += 1
+            if count == edges_per_code:
+                count = 0
+                if window == len(order) - 1:
+                    changes.append((time + lag, None, rising))
+                    break
+                window += 1
+                changes.append((time + lag, order[window], rising))
+                pending.append((time + lag + delay, order[window]))
+        remaining = duty if rising else 1 - duty
+        while remaining > 0:
+            if pending and pending[0][0] <= time:
+                code = pending.pop(0)[1]
+            boundary = pending[0][0] if pending else math.inf
+            period = periods[code]
+            if (boundary - time) / period >= remaining:
+                time += remaining * period
+                remaining = 0
+            else:
+                remaining -= (boundary - time) / period
+                time = boundary
+        rising = not rising
+    end = changes[-1][0] + 2e-9
+
+    corners = [(0.0, 0.0)]
+    for edge, edge_rising in edges:
+        before, after = (0.0, high) if edge_rising else (high, 0.0)
+        corners += [(edge - 0.5e-9, before), (edge + 0.5e-9, after)]
+    corner_times = [corner[0] for corner in corners]
+
+    def clock_at(time):
+        index = bisect.bisect_right(corner_times, time) - 1
+        if index + 1 >= len(corners):
+            return corners[index][1]
+        (start, low), (stop, top) = corners[index], corners[index + 1]
+        return low + (top - low) * (time - start) / (stop - start)
+
+    rises = [edge for edge, edge_rising in edges if edge_rising]
+
+    def drive_at(time):
+        index = bisect.bisect_right(rises, time) - 1
+        if index < 0 or index + 1 >= len(rises):
+            phase = 0.0
+        else:
+            phase = (time - rises[index]) / (rises[index + 1] - rises[index])
+        level = 1.0 - drift * math.exp(-max(time - settle, -drift_tau) / drift_tau)
+        return level + ripple * (1 - 2 * abs(2 * phase - 1))
+
+    grid = [index * step for index in range(math.ceil(end / step))] + [end]
+    times = sorted(set(grid) | {corner for corner in corner_times[1:] if 0 < corner < end})
+    return [(time, drive_at(time), clock_at(time)) for time in times], changes
+
+
+def write_counter(path, changes):
+    """The counter's log, as the DCO codes bench writes it, from sweep_run's changes."""
+    lines = ["# time_ns window code edge"]
+    for window, (time, code, at_rising) in enumerate(changes):
+        lines.append(f"{time * 1e9:.3f} {window} {'done' if code is None else code} {'rising' if at_rising else 'falling'}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_codes_sweep(path, settle, edges=5, codes=32):
+    path.write_text(f"settle {settle:.6E} edges {edges} codes {codes} order interleaved\n")
