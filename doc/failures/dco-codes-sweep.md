@@ -1,4 +1,4 @@
-# DCO code sweep: drifting start and integration error
+# DCO code sweep: drifting start, integration error and window length
 
 ## Cause
 
@@ -16,10 +16,23 @@ At the 4 ns maximum step the default Gear integration also misplaces the trips. 
 
 At tt and code 23 Gear at 4 ns gave 699.7 ns and 2.2 ns (with rshunt, without which it stopped after 6.2 us) against 704.6 ns at a 1 ns step. A code step is 7 to 10 ns, so the scatter of single periods under Gear could itself produce a negative step.
 
+Fixed windows sized for the slowest corner then made the sweep 85 us long at every corner, about 80 CPU minutes a run at reltol 1e-4. A counter stepped by DCO_CLK itself avoids the margin, but it changes the code 1 ns to 5 ns after the edge that it counts, inside the next ramp, so the period that begins at that edge mixes two codes.
+
 ## Fix
 
-Code 0 runs for 3 us after EN before the sweep starts (12 us with the first drive regulator, which took 9 us to 11 us to settle). The even codes are then swept up and the odd codes down, so that no step exceeds two codes, and code 0 returns from code 1 for a closing window. The measurement takes VH as a mean over one whole DCO period, once just before the sweep and once at the end of the closing window, and fails if the two differ by more than 1 mV. Each window lasts three slow-corner periods of its code plus margin (1.9 us at code 0, growing by 1.8 % a code), the measurement uses only whole periods that start at least 10 ns after the code change and requires two of them, and each code's period is their mean. The bench integrates with the trapezoidal method.
+Code 0 runs for 3 us after EN before the sweep starts. A counter in the bench (tb/dco_sweep.sv, co-simulated in Icarus) then takes DCO_CLK behind the logic's input cell and counts both of its edges. Every fifth edge it selects the next code, so the code changes alternately at a falling and at a rising edge, 2.5 periods apart. The even codes are swept up and the odd codes down, so that no step exceeds two codes, and code 0 returns from code 1 for a closing window. The counter logs each change with the edge it followed, and the run ends when the counter finishes.
+
+The measurement reads every code's period from the two whole periods between like edges that follow its change (rising to rising after a change at a falling edge, falling to falling after one at a rising edge). It fails unless each change follows an edge of the logged kind within 20 ns and each window holds exactly three like and two other edges, so a lost or false DCO_CLK edge cannot pass as a period. It takes VH as a mean over one whole period, once just before the sweep and once at the end of the closing window, and fails if the two differ by more than 1 mV. The bench integrates with the trapezoidal method.
+
+The sweep ran through at tt and fast on the extracted core in the models configuration. The figures are given in the table below (CPU time from the run's rusage, sweep length from the first change to the counter's finish, after the 3 us of settling).
+
+| corner | sweep | CPU | periods, code 0 to 31 | smallest step | closing window against code 0 | VH at the start |
+|--------|-------|-----|-----------------------|---------------|-------------------------------|-----------------|
+| tt | 41.5 us | 1538 s | 386.1 to 655.7 ns | 6.31 ns (code 0 to 1) | +0.02 ns | +0.16 mV |
+| fast | 34.5 us | 1534 s | 322.1 to 544.1 ns | 5.16 ns (code 0 to 1) | +0.01 ns | +0.16 mV |
+
+The counter's changes followed their edges by 1.08 ns at tt. With the select lines of codes 5 and 6 swapped at the core's pins, the code 6 window read 418.998 ns, the period of tap 5 (418.983 ns in the run above), and the codes before it agreed with that run within 0.02 ns, but the run stopped at 14.3 us before it reached code 5.
 
 ## Still open
 
-At the 4 ns step the bench still stops with "Timestep too small" at vrefp, at a drive reversal after a falling trip, at times that move with every change of options or circuit (between 9 us and 60 us at tt and slow). Gear at a 1 ns step stopped as well. A larger itl4 or trtol, gmin, rshunt, xmu 0.4 and reltol 1e-4 did not remove the stop, nor did separate reference sources for the load copy or the drive regulator. The fast corner runs through: the smallest step is 3.15 ns (code 1 to 2), VH is 0.27 mV from its settled level when the sweep starts, and with taps 5 and 6 swapped the step from code 5 to 6 reads -6.0 ns. The run takes 290 CPU seconds, above the 3 minutes planned, because the 4 ns step sets about 270 time points per microsecond over 95 us.
+The bench still stops with "Timestep too small" (node vrefp) at the slow corner: at 1.07 us with the trapezoidal method, before the sweep begins, and at 29.1 us with Gear integration (reltol 1e-4 and the 1 fF shunts in both), in the window of code 31. Up to that stop the Gear run read the even codes from 462.1 ns (code 0) to 769.1 ns (code 30), rising at every code. At slow the whole sweep needs about 53 us. The cause of the stops is not yet found (design review M7).
