@@ -397,6 +397,11 @@ def window_edges(rises, falls, start, end, at_rising, name):
     return inside
 
 
+def mean_period(edges):
+    """Mean period between the first and the last of a window's like edges."""
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -426,7 +431,7 @@ def codes_figures(folder):
         measured.append(window_edges(rises, falls, start, end, at_rising, name))
     periods = [0.0] * codes
     for (_, code, _), inside in zip(windows[:-1], measured[:-1]):
-        periods[code] = (inside[-1] - inside[0]) / 2
+        periods[code] = mean_period(inside)
 
     # VH ripples with the DCO, so its level is a mean over a whole period. The
     # closing window returns to code 0 from code 1 at the end of the sweep,
@@ -443,7 +448,7 @@ def codes_figures(folder):
     figures = {f"period_ns_{index}": period * 1e9 for index, period in enumerate(periods)}
     return figures | {"min_step_ns": step * 1e9, "min_step_code": code,
                       "gain_pct_per_code": ((periods[-1] / periods[0]) ** (1 / (codes - 1)) - 1) * 100,
-                      "period_ns_0_closing": (measured[-1][-1] - measured[-1][0]) / 2 * 1e9,
+                      "period_ns_0_closing": mean_period(measured[-1]) * 1e9,
                       "vh_settled_v": settled, "vh_start_error_mv": (start_level - settled) * 1e3,
                       "sweep_us": (finished - windows[0][0]) * 1e6}
 

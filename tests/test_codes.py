@@ -249,7 +249,7 @@ class RecordedTests(TraceCase):
         for (start, code, at_rising), (end, _, _) in zip(windows, windows[1:]):
             with self.subTest(code=code):
                 inside = measure.window_edges(rises, falls, start, end, at_rising, f"code {code}")
-                self.assertApprox((inside[-1] - inside[0]) / 2 * 1e9, expected[code], rel=0, abs=0.01)
+                self.assertApprox(measure.mean_period(inside) * 1e9, expected[code], rel=0, abs=0.01)
 
     def test_recorded_windows_alternate_their_edges(self):
         _, windows, _ = self.read_case()
