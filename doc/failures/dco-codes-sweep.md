@@ -35,4 +35,6 @@ The counter's changes followed their edges by 1.08 ns at tt. With the select lin
 
 ## Still open
 
-The bench still stops with "Timestep too small" (node vrefp) at the slow corner: at 1.07 us with the trapezoidal method, before the sweep begins, and at 29.1 us with Gear integration (reltol 1e-4 and the 1 fF shunts in both), in the window of code 31. Up to that stop the Gear run read the even codes from 462.1 ns (code 0) to 769.1 ns (code 30), rising at every code. At slow the whole sweep needs about 53 us. The cause of the stops is not yet found (design review M7).
+In the drawn core's configuration (signoff/tisra_matched.toml), which includes the blocks outside the core without their estimated wire loads, the bench stopped at tt at 1.65 us. The same deck with Gear integration in place of the trapezoidal method ran through (41.5 us, 2107 CPU s, smallest step 6.32 ns at code 0 to 1, VH +0.16 mV), and its periods lay 0.12 ns to 0.15 ns below those of the tt run above at every code.
+
+The bench also stops with "Timestep too small" (node vrefp) at the slow corner: at 1.07 us with the trapezoidal method, before the sweep begins, and at 29.1 us with Gear integration (reltol 1e-4 and the 1 fF shunts in both), in the window of code 31. Up to that stop the Gear run read the even codes from 462.1 ns (code 0) to 769.1 ns (code 30), rising at every code. At slow the whole sweep needs about 53 us. The cause of the stops is not yet found (design review M7).
