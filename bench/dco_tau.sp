@@ -66,7 +66,9 @@ XLOAD  DCO_CLK_L DCO_CLK VDDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(dco_clk) v(rep_outp) v(rep_outn)
-tran 5n 10.5u 0 4n
+* A 4 ns maximum step stopped at a trip at tt (doc/failures, time-step stops
+* after one failed Newton solve); 1 ns runs through at every corner.
+tran 5n 10.5u 0 1n
 wrdata dco_clock.txt v(dco_clk)
 wrdata replica.txt v(rep_outp) v(rep_outn)
 rusage time
