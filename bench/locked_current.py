@@ -3,7 +3,7 @@
 # locked_current.py : supply current while tracking, logic on transistors
 # ============================================================================
 """Command bench in two runs, because the synthesised logic on transistors
-costs about 0.5 CPU s per simulated ns. Uses $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+costs about 2 CPU s per simulated ns. Uses $SIGNOFF_HEADER, $SIGNOFF_NETLIST
 and $SIGNOFF_DIR."""
 
 import os
@@ -33,8 +33,10 @@ LOCK_ACC = 504
 RESET_RISE = 200e-9
 LOAD_PULSE = (400e-9, 600e-9)
 PD_FALL = 800e-9
-TRACK_PERIODS = 16
-LOGIC_PERIODS = 2
+# The restored loop tracks from its release on, so 8 periods show it tracking
+# and leave each run within its 15 CPU minutes on the extracted core.
+TRACK_PERIODS = 8
+LOGIC_PERIODS = 1
 # the loop is released 8 or 9 reference edges after PD falls
 LATEST_RELEASE = 10
 
@@ -44,8 +46,11 @@ LATEST_RELEASE = 10
 EDGE = 0.5e-9
 QUIET = 6e-9
 OUTPUT_LOAD = "20f"
-# KLU halves the cost of each iteration.
-LOGIC_OPTIONS = "klu chgtol=1e-12"
+# KLU halves the cost of each iteration. The logic deck holds no analog
+# block, so it runs at reltol 1e-3 instead of the sign-off's 1e-4, which is
+# set for the comparator trips: over the same 120 ns the VDDD current moved by
+# 0.8 % and every latch and output ended at the same level, for 23 % less CPU.
+LOGIC_OPTIONS = "klu chgtol=1e-12 reltol=1e-3"
 # The logic run stops now and then with a timestep too small at one of the
 # first SAMPLE_CLK edges after a DCO_CLK edge, at every setting tried, and
 # the time points decide where. A run that stops is repeated with the next
@@ -190,9 +195,34 @@ def simulate(folder, deck):
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if done.returncode != 0 or failures:
         why = failures[0].strip() if failures else f"exit status {done.returncode}"
-        message = f"ngspice failed in {folder.name}: {why}; see {folder / 'run.log'}"
+        message = f"ngspice failed in {folder.name} after {cpu:.0f} CPU s: {why}; see {folder / 'run.log'}"
         raise StepCollapse(message, cpu) if "too small" in why else BenchError(message)
     return cpu
+
+
+def solver_counts(path):
+    """Time points, rejected points, Newton iterations and operating-point seconds from a log's rusage table."""
+    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
+    found = {}
+    for key, label in (("points", "Transient timepoints"), ("rejected", "Rejected timepoints"),
+                       ("iterations", "Transient iterations"), ("total_s", "Total analysis time (seconds)"),
+                       ("tran_s", "Transient analysis time")):
+        match = re.search(rf"^{re.escape(label)} = ([0-9.eE+-]+)\s*$", text, re.M)
+        if not match:
+            raise BenchError(f"{path} holds no '{label}' line")
+        found[key] = float(match[1])
+    found["op_s"] = found.pop("total_s") - found["tran_s"]
+    return found
+
+
+def report_run(name, folder, cpu, length):
+    counts = solver_counts(folder / "run.log")
+    print(f"{name}_cpu_s = {cpu:.1f}")
+    print(f"{name}_simulated_ns = {length * 1e9:.1f}")
+    print(f"{name}_time_points = {counts['points']:.0f}")
+    print(f"{name}_rejected_points = {counts['rejected']:.0f}")
+    print(f"{name}_newton_iterations = {counts['iterations']:.0f}")
+    print(f"{name}_operating_point_s = {counts['op_s']:.1f}")
 
 
 def charge_meter(name, source, sign):
@@ -272,13 +302,14 @@ def run_ip(folder, interface):
         ".control",
         f"save v(qdda) v(qbias) v(qddd) v({nodes['ref_clk']}) v({nodes['sample_clk']}) v({nodes['dco_clk']})",
         f"tran 5n {stop:.6g} 0 {max_step()}",
+        "rusage all",
         "wrdata supplies.txt v(qdda) v(qbias) v(qddd)",
         f"wrdata clocks.txt v({nodes['ref_clk']}) v({nodes['sample_clk']}) v({nodes['dco_clk']})",
         *[f"eprvcd {' '.join(events[first:first + EPRVCD_LIMIT])} > logic{first // EPRVCD_LIMIT}.vcd"
           for first in range(0, len(events), EPRVCD_LIMIT)],
         ".endc",
         ".end", ""]
-    return simulate(folder, "\n".join(deck))
+    return simulate(folder, "\n".join(deck)), stop
 
 
 def ip_window(folder, interface, vddd):
@@ -624,6 +655,7 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
     lines += ["", ".control",
               f"save v(qddd) i(vsmp) {saved} {latches}",
               f"tran 0.1n {stop:.6e} 0 {{step}}",
+              "rusage all",
               "wrdata supply.txt v(qddd) i(vsmp)",
               f"wrdata outputs.txt {saved}",
               f"wrdata storage.txt {latches}",
@@ -639,7 +671,7 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
                 raise
             (folder / "run.log").rename(folder / f"run_{step}.log")
             print(f"logic run with a {step} maximum step stopped, see run_{step}.log")
-    return cpu, attempt, storage, begin - start, end - start
+    return cpu, attempt, storage, begin - start, end - start, stop
 
 
 def logic_levels(rows, outputs, time, vddd):
@@ -690,11 +722,13 @@ def main():
 
     # the IP with co-simulated logic
     ip = out / "ip"
-    ip_cpu = run_ip(ip, interface)
+    ip_cpu, ip_length = run_ip(ip, interface)
+    report_run("ip", ip, ip_cpu, ip_length)
     print(f"ip_time_reversals = {measure.time_reversals(ip / 'run.log')}")
     window, traces, clocks = ip_window(ip, interface, vddd)
     errors = check_tracking(ip, window)
     print(f"track_error_max = {max(map(abs, errors))}")
+    print("e by tracked period: " + " ".join(map(str, errors)))
     supplies = measure.read_table(ip / "supplies.txt", 3)
     vdda_total = mean_current(supplies, 1, window[0], window[-1])
     ibias = mean_current(supplies, 2, window[0], window[-1])
@@ -703,6 +737,8 @@ def main():
     # logic state at the start of run 2
     module, ports, instances = gate_netlist()
     begin, end = logic_window(window, errors)
+    first = window.index(begin)
+    print(f"logic window: tracked periods {first + 1} to {first + LOGIC_PERIODS} of {TRACK_PERIODS}")
     start = start_time(begin, traces, clocks, vddd)
     state_time = start + 1.5e-9
     instants = check_instants(traces, PD_FALL, start) + [state_time + 1e-12]
@@ -712,8 +748,10 @@ def main():
 
     # the logic on transistors
     logic = out / "logic"
-    logic_cpu, attempts, storage, begin_at, end_at = run_logic(logic, module, ports, outputs, instances, states,
-                                                               traces, clocks, begin, end, start, vddd)
+    logic_cpu, attempts, storage, begin_at, end_at, logic_length = run_logic(
+        logic, module, ports, outputs, instances, states, traces, clocks, begin, end, start, vddd)
+    report_run("logic", logic, logic_cpu, logic_length)
+    print(f"logic_attempts = {attempts}")
     rows = measure.read_table(logic / "supply.txt", 2)
     vddd_logic = mean_current(rows, 1, begin_at, end_at)
     sample_pin = pin_current(rows, 2, begin_at, end_at)
@@ -737,9 +775,6 @@ def main():
     print(f"vddd_logic_ua = {vddd_logic * 1e6:.4g}")
     print(f"total_ua = {(vdda + ibias + vddd_sum) * 1e6:.4g}")
     print(f"sample_clk_pin_ua = {sample_pin * 1e6:.4g}")
-    print(f"ip_cpu_s = {ip_cpu:.1f}")
-    print(f"logic_cpu_s = {logic_cpu:.1f}")
-    print(f"logic_attempts = {attempts}")
     return 0
 
 
