@@ -46,11 +46,10 @@ LATEST_RELEASE = 10
 EDGE = 0.5e-9
 QUIET = 6e-9
 OUTPUT_LOAD = "20f"
-# KLU halves the cost of each iteration. The logic deck holds no analog
-# block, so it runs at reltol 1e-3 instead of the sign-off's 1e-4, which is
-# set for the comparator trips: over the same 120 ns the VDDD current moved by
-# 0.8 % and every latch and output ended at the same level, for 23 % less CPU.
-LOGIC_OPTIONS = "klu chgtol=1e-12 reltol=1e-3"
+# KLU halves the cost of each iteration. The logic stays at the sign-off's
+# reltol of 1e-4: at 1e-3 a false pulse of the gated warm-up clock flipped two
+# flip-flops 52 ns into the window.
+LOGIC_OPTIONS = "klu chgtol=1e-12"
 # The logic run stops now and then with a timestep too small at one of the
 # first SAMPLE_CLK edges after a DCO_CLK edge, at every setting tried, and
 # the time points decide where. A run that stops is repeated with the next

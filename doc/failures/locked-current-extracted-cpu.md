@@ -26,6 +26,11 @@ The bench keeps the logic on transistors, the analog on transistors and every so
 |---------|--------|-----|--------|
 | tracked periods in the restore run | 16 | 8 | the restored loop tracks from its release on, with |e| at most 1 in every period |
 | logic window | 2 reference periods | 1 reference period | one whole period holds every sampling, reference and DCO_CLK edge of the loop |
-| reltol of the logic run | 1e-4 | 1e-3 | no analog block in the deck; 0.8 % on the VDDD current and the same end state |
 
 VDDA in each tracked period of the restore run lies between 46.6 uA and 47.6 uA from the release on, so 8 periods give the same mean as 16 within the period-to-period spread. The 16-period window also held the replica step, which the co-simulated testbench applies after LOCKED rises (54.6 uA in that period), and which is no part of the locked current. The logic window now lies before LOCKED rises, since the lock flag needs 16 steady periods. Each run prints its CPU seconds, simulated length, time points, rejected points, Newton iterations and operating-point seconds.
+
+The logic run stays at reltol 1e-4. Over the whole one-period window at reltol 1e-3 the logic drew 66.30 uA against 63.63 uA at 1e-4, and two flip-flops clocked by the gated warm-up clock (period_before and period_last, bit 3) changed state 52 ns into the window, which only a false pulse of that clock can do. At 1e-4 they held, and every output ended at the same level in both runs. The looser tolerance saved only about 100 s of the transient.
+
+## Result
+
+At tt on the extracted core the restore run took 566 CPU s for 10.3 us (20,942 time points, 6206 rejected). The logic run at reltol 1e-4 took 931 CPU s for 533 ns in one attempt (1618 time points, 140 rejected, 7256 Newton iterations), of which the operating point took 272 s. The logic run is therefore still 31 s over its 15 minutes. The operating point varied from 210 s to 337 s between runs of the same deck on this machine, and a stopped attempt that is repeated with the next step would double the run. Cutting the operating point, whose gmin stepping takes about 1140 iterations, is the remaining lever.
