@@ -34,7 +34,7 @@ RESET_RISE = 200e-9
 LOAD_PULSE = (400e-9, 600e-9)
 PD_FALL = 800e-9
 # The restored loop tracks from its release on, so 8 periods show it tracking
-# and leave each run within its 15 CPU minutes on the extracted core.
+# and keep the restore run within its 15 CPU minutes on the extracted core.
 TRACK_PERIODS = 8
 LOGIC_PERIODS = 1
 # the loop is released 8 or 9 reference edges after PD falls
