@@ -86,7 +86,7 @@ signoff/pending, and nothing here is signed off.
 | dco_monotonic | step above 0 ns | the code sweep stops with "Timestep too small" at every corner | pending |
 | drive_stability | at least 45 degrees | 51.9 at tt, 64.8 at slow, 62.6 at fast | met |
 | powerdown_current | at most 100 nA | 96.7 nA at fast | met |
-| locked_current | at most 120 uA | 110.7 uA at tt on the extracted core (VDDA 45.96, IBIAS 1.09, VDDD 63.65); restore run 566 CPU s, logic run 931 CPU s against 900 | met |
+| locked_current | at most 120 uA | 110.7 uA at tt on the extracted core (VDDA 45.96, IBIAS 1.09, VDDD 63.66); restore run 494 CPU s, logic run 760 CPU s (931 in a run beside it) | met |
 | comparator_delay_n, _p | at most 5 ns | 10.0 to 10.7 ns and 11.3 to 11.7 ns over the corners | pending |
 | comparator_offset_n, _p | sigma at most 0.8 mV | 2.67 mV and 2.57 mV over 10 samples at tt | pending |
 | latchup_tie_reach, wide_line_space (drawn core) | 0 | 0 and 0 | met |

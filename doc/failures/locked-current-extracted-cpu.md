@@ -33,4 +33,4 @@ The logic run stays at reltol 1e-4. Over the whole one-period window at reltol 1
 
 ## Result
 
-At tt on the extracted core the restore run took 566 CPU s for 10.3 us (20,942 time points, 6206 rejected). The logic run at reltol 1e-4 took 931 CPU s for 533 ns in one attempt (1618 time points, 140 rejected, 7256 Newton iterations), of which the operating point took 272 s. The logic run is therefore still 31 s over its 15 minutes. The operating point varied from 210 s to 337 s between runs of the same deck on this machine, and a stopped attempt that is repeated with the next step would double the run. Cutting the operating point, whose gmin stepping takes about 1140 iterations, is the remaining lever.
+At tt on the extracted core the bench gave 110.7 uA (VDDA 45.96 uA, IBIAS 1.09 uA, VDDD 63.66 uA). The restore run simulated 10.3 us with 20,942 time points (6206 rejected) and took 494 CPU s, 566 CPU s in an earlier run of the same deck. The logic run simulated 533 ns in one attempt with 1618 time points (140 rejected) and 7256 Newton iterations, and took 760 CPU s, of which the operating point took 187 s. A hand run of the same logic deck beside it took 931 CPU s (operating point 272 s) with exactly the same points and iterations, so the logic run lies near its 15 minutes on a loaded machine, and a stopped attempt that is repeated with the next step would double it. Cutting the operating point, whose gmin stepping takes about 1140 iterations, is the remaining lever.
