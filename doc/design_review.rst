@@ -303,3 +303,165 @@ the corners are marked "not yet run" and stand in the pending list.
        completed lock on the extracted core at tt.
      - The lock bench, with the accumulator trace printed beside the
        figures.
+
+4 Review of the first drawn core
+================================
+
+The first drawn core was read again, and its lock deck was run at tt on the
+extracted core as configured and at reltol 1e-3. The cases below came out of
+that review and of one further reading of the changed plan. The table gives
+each with its severity, the fix taken into the design and the test or run that
+covers it. The figures of those runs are in the README's results, with the
+run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The fast corner's filter code sat on its rail of 31 in all six of its
+       runs (pole +5.9 % to +6.2 %), because the DCO locked 8.25 codes below
+       the filter code.
+     - critical
+     - The replica's capacitor pair is 2 x 1.150 pF against the DCO's
+       2 x 1.000 pF, so the filter code falls onto the DCO code and OFFSET
+       is 34/32 LSB.
+     - pole_error and relock_hot at three corners on the extracted core; the
+       README's code table at each corner and sample.
+   * - M2
+     - One tt lock run cost 1129 CPU s, and CI took 78 minutes on 8 cores.
+     - critical
+     - Not cured. The trip chain was measured apart (trip_delay bench) and
+       the comparator's output edge, not the chain, takes most of td, so
+       fewer stages cut little. The stops were not cured either (M7), so
+       the configurations stay at reltol 1e-4.
+     - cpu_s printed by every lock run; the README's CPU table from the CI
+       run. The targets stay missed (pending ci_time).
+   * - M3
+     - The code sweep stopped at every corner, and its fixed windows made it
+       85 us long.
+     - critical
+     - A counter in the bench, clocked by DCO_CLK, steps the code alternately
+       at falling and rising edges, and each code is read from its two whole
+       periods between like edges (2.5 periods a code). The sweep runs with
+       Gear.
+     - dco_monotonic in both configurations; tests/test_codes.py with the
+       recorded counter-stepped case tests/cases/dco_codes_sweep. The slow
+       corner still stops (pending).
+   * - M4
+     - locked_current did not finish within its 30 minutes.
+     - serious
+     - The restore run tracks for 8 periods and the transistor-logic run
+       covers one whole reference period.
+     - locked_current row at tt in CI.
+   * - M5
+     - The cold-start preset, a parabola in the warm-up count, turns back up
+       below d = -56.
+     - moderate
+     - d is clipped to -32 to 31 before the fit, with every term 14 bits
+       wide.
+     - tests/test_logic_cases.py: the preset at every count, and a warm-up
+       count of 200 presetting A to 0. The logic bench: not yet built.
+   * - M6
+     - The spread of k td (2.2 %) and the comparator offsets (3.6 % at
+       3 sigma) do not close the pole budget.
+     - serious
+     - Trip inputs whose threshold falls with the supply and a NAND latch cut
+       the spread of td over the corners from 4.1 ns to 1.7 ns. The
+       comparator offsets are unchanged.
+     - trip_delay bench at three corners; pole_error with its fifteen
+       samples; comparator_offset rows (pending).
+   * - M7
+     - The solver stopped at comparator trips, Newton failing at every step
+       size.
+     - critical
+     - Not cured in three recorded attempts. The capacitance glitch of the
+       kit's PSP model is not in this copy. A restart from the state at the
+       stop runs through, so the stop follows the path into it.
+     - the failure note on time-step stops after one failed Newton solve;
+       lock runs at reltol 1e-3 at three corners (stopped).
+   * - M8
+     - LOCKED rose while the filter code was held on its rail by
+       saturation.
+     - serious
+     - LOCKED also needs A + OFFSET inside the filter code's range, and the
+       bench monitor ends a run whose code sits on a rail.
+     - tests/test_logic_cases.py (a stand-in DCO locking at code 26.6 with
+       the old OFFSET: LOCKED stays low).
+   * - N1
+     - Shrinking the DCO's capacitor with the strings kept would put the
+       fast DCO code near 34.6.
+     - critical
+     - The DCO keeps 2 pF and its strings, and the replica's pair grows.
+     - the README's code table at three corners.
+   * - N2
+     - Every 7.8 ns of k td is one code, and units of C/7 step 8 codes.
+     - serious
+     - The DCO's pair has its own size. k td did not change by more than
+       2 ns with the new control, so it stays at 2 pF.
+     - trip_delay at three corners; the code table.
+   * - N3
+     - A bench counter changing the code inside the first ramp loses that
+       period.
+     - serious
+     - The code changes at a DCO_CLK edge, and the next two whole periods
+       between like edges are read.
+     - tests/test_codes.py; dco_monotonic.
+   * - N4
+     - The model's parameters as named miss most of the fixed part of the
+       period.
+     - serious
+     - Effective capacitances and td from the DCO's period and the replica's
+       tau, as planned.
+     - model_agreement: not yet run (the model is not built).
+   * - N5
+     - A run that never locks lasts 144 periods.
+     - moderate
+     - The monitor ends a run whose DCO code or filter code stays on a rail
+       for 16 periods after acquisition, or that sees two periods in a row
+       with no DCO_CLK edge.
+     - tests/test_logic_cases.py; CI wall time in the README. The wake-up
+       run: not yet built (pending powerdown_wakeup).
+
+5 Review of the range, cost and sweep plan
+==========================================
+
+A further reading of the changed plan raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A cut of k td to 20 ns with the DCO's pair kept would put the fast DCO
+       code near 31.9.
+     - critical
+     - The DCO's pair is set last from the completed tt lock. k td stayed
+       near 63 ns, so the pair stays at 2 x 1.000 pF.
+     - the code table at three corners and fifteen samples.
+   * - P2
+     - 300 CPU minutes cannot pass on a 2-core machine.
+     - critical
+     - Not met. The README gives the CI's CPU and wall time.
+     - CI CPU minutes in the README (pending ci_time).
+   * - P3
+     - The anti-windup holds A off its rail while the DCO code sits at 31,
+       so a railed run lasts 144 periods.
+     - serious
+     - The monitor watches the DCO code and the filter code, not A.
+     - tests/test_logic_cases.py (a DCO that needs code 33).
+   * - P4
+     - Changing the code only at falling edges costs 3 periods a code.
+     - moderate
+     - Changes alternate between falling and rising edges.
+     - tests/test_codes.py; dco_monotonic.
