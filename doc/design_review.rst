@@ -350,15 +350,16 @@ run that made them.
        at falling and rising edges, and each code is read from its two whole
        periods between like edges (2.5 periods a code). The sweep runs with
        Gear.
-     - dco_monotonic in both configurations; tests/test_codes.py with the
-       recorded counter-stepped case tests/cases/dco_codes_sweep. The slow
-       corner still stops (pending).
+     - dco_monotonic at three corners in both configurations;
+       tests/test_codes.py with the recorded counter-stepped case
+       tests/cases/dco_codes_sweep.
    * - M4
      - locked_current did not finish within its 30 minutes.
      - serious
      - The restore run tracks for 8 periods and the transistor-logic run
        covers one whole reference period.
-     - locked_current row at tt in CI.
+     - locked_current row at tt in CI. The window lies before LOCKED rises
+       (pending locked_current_window).
    * - M5
      - The cold-start preset, a parabola in the warm-up count, turns back up
        below d = -56.
@@ -374,8 +375,8 @@ run that made them.
      - Trip inputs whose threshold falls with the supply and a NAND latch cut
        the spread of td over the corners from 4.1 ns to 1.7 ns. The
        comparator offsets are unchanged.
-     - trip_delay bench at three corners; pole_error with its fifteen
-       samples; comparator_offset rows (pending).
+     - trip_delay bench at three corners (signoff sim, no row); pole_error
+       with its fifteen samples; comparator_offset rows (pending).
    * - M7
      - The solver stopped at comparator trips, Newton failing at every step
        size.
@@ -383,8 +384,9 @@ run that made them.
      - Not cured in three recorded attempts. The capacitance glitch of the
        kit's PSP model is not in this copy. A restart from the state at the
        stop runs through, so the stop follows the path into it.
-     - the failure note on time-step stops after one failed Newton solve;
-       lock runs at reltol 1e-3 at three corners (stopped).
+     - the failure note on time-step stops after one failed Newton solve:
+       the tt lock at reltol 1e-3 and the slow lock at reltol 1e-3 with
+       chgtol 1e-16 both stopped (pending solver_stops).
    * - M8
      - LOCKED rose while the filter code was held on its rail by
        saturation.
@@ -402,7 +404,7 @@ run that made them.
    * - N2
      - Every 7.8 ns of k td is one code, and units of C/7 step 8 codes.
      - serious
-     - The DCO's pair has its own size. k td did not change by more than
+     - The DCO's pair has its own size. td did not change by more than
        2 ns with the new control, so it stays at 2 pF.
      - trip_delay at three corners; the code table.
    * - N3

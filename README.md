@@ -42,7 +42,11 @@ The drawn core, tisra_matched, holds every device whose matching sets the
 pole: the four half arrays of the DCO and the replica, interleaved
 common-centroid with dummies at the row ends, both capacitor pairs in a
 cross-quad, both comparators and the three load copies with their input pairs
-split common-centroid. It measures 16,818 um2 (signoff's lvs check). The rest
+split common-centroid. The replica's capacitor pair is 2 x 1.150 pF against
+the DCO's 2 x 1.000 pF, larger by the fixed part of the DCO's period, so that
+the filter code falls onto the DCO's lock code. The four plates are centred in
+equal cells of the cross-quad, so both pairs keep the quad's centroid. The core
+measures 17,295 um2 (signoff's lvs check). The rest
 of the macro is estimated at about 34,000 um2: the logic's 1355 kit cells
 (18,000 um2 from the synthesis), the drive regulator's 20 pF of cap_cmim
 (about 13,000 um2) and the gate drivers, bridges, control and bias (about
@@ -57,51 +61,99 @@ its extraction, with each coupling capacitor taken to ground on both nets.
 A cold start first presets A from the DCO's own frequency: warm-up runs the
 DCO at code 16, the logic counts its last two periods in sampling cycles (64 at
 lock), and A moves by ln(64/sum)/ln(1.0179) codes, to second order, before the
-first release. Kp is 1 code per count. The cold start then acquires for 8
+first release. The count is clipped to 33 to 96 before the fit, so that the
+preset falls monotonically with the count and reaches a rail beyond its
+fitted range. Kp is 1 code per count. The cold start then acquires for 8
 reference periods with Ki = 1/4 code per count, every start settles with
 Ki = 1/16 up to its 16th period, and the loop then tracks with Ki = 1/32. A
 holds while A + Kp e drives the DCO code past a rail. The DCO code is A + Kp e through a first-order
-sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 264/32 LSB,
+sigma-delta. The filter code is round(A + OFFSET) with OFFSET = 34/32 LSB,
 and it moves only when A + OFFSET leaves the present code by more than 0.625
 LSB. LOCKED is set after 16 periods in a row with the filter code within
-1 LSB, |e| at most 2, A off both rails and A within 7/32 LSB of its value at
-the start of the window. DCO_EN falls only at a falling DCO_CLK edge, so the
+1 LSB, |e| at most 2, A off both rails, A + OFFSET inside the filter code's
+range (so that the code is not held at 0 or 31 by saturation) and A within
+7/32 LSB of its value at the start of the window. DCO_EN falls only at a falling DCO_CLK edge, so the
 DCO halts at the start of a rising half, and rises on a REF_CLK edge.
 
 ## 3 Results
 
 The table below gives the state of every row of the specification and of the
-project's own rows. The figures come from `signoff run` inside `bash .ci/run`
-on a clean clone of the commit that added the side-by-side configurations,
-with an empty HOME, on the extracted core (Magic's extraction with each
-coupling capacitor taken to ground). Every row that failed stands in
-signoff/pending, and nothing here is signed off.
+project's own rows. The figures come from `bash .ci/run` on a clean clone of
+the commit that set the pending list for it (d27c085), with an empty HOME. Every
+bench ran on the extracted core (Magic's extraction with each coupling
+capacitor taken to ground) with the other blocks as schematics, at reltol 1e-4.
+signoff labels these figures "on the schematic", because the blocks outside
+the drawn core have no layout.
+That run ended SIGNOFF FAIL in both configurations only because three rows of
+the pending list (pole_error and both dco_monotonic rows) were met and had to
+leave it, which the next commit did. Nothing here is signed off.
 
 | row | limit | figure | status |
 |-----|-------|--------|--------|
-| pole_error_typical | within 2.5 % at tt | -0.41 % (filter code 24) | met |
-| cold_lock | at most 128 cycles | 16 at tt, 18 at slow, 16 at fast | met |
-| pole_error | within 4 %, 5 samples a corner | slow +1.76 % (samples -0.26 % to +1.66 %), tt -0.41 % (samples -2.58 % to +1.17 %, one voided as its code moved), fast +6.22 % (samples +5.9 % to +6.0 %, filter code on its rail of 31) | pending (fast) |
-| relock_hot | at most 24 cycles | 12 at tt (pole -0.41 %), 14 at slow (pole +1.30 %); withheld at fast, where the pole is +6.20 % | pending (fast) |
-| dco_monotonic | step above 0 ns | counter-stepped sweep in `signoff sim`: 6.31 ns at tt, 5.16 ns at fast; it stops with "Timestep too small" at slow | pending (slow) |
+| pole_error_typical | within 2.5 % at tt | +0.75 % (filter code 16) | met |
+| pole_error | within 4 %, 5 samples a corner | tt +0.75 % (samples -1.41 % to +0.58 %), slow +0.94 % (samples -1.11 % to +2.51 %), fast +0.08 % (samples -0.22 % to +1.77 %) | met |
+| pole_error_stretch | within 2 %, every corner | +0.08 % to +0.94 % at the three nominal corners | met (stretch) |
+| cold_lock | at most 128 cycles | 16 at tt, 16 at slow, 15 at fast | met |
+| relock_hot | at most 24 cycles | 12 at tt (27 C, pole -1.09 %), 13 at slow (10 C, +0.42 %), 12 at fast (85 C, +0.12 %) | met |
+| dco_monotonic | step above 0 ns | 6.34 ns at tt, 7.57 ns at slow, 5.21 ns at fast, all at code 0 to 1; the drawn core's configuration gave 6.34, 7.57 and 5.22 ns | met |
 | drive_stability | at least 45 degrees | 51.9 at tt, 64.8 at slow, 62.6 at fast | met |
-| powerdown_current | at most 100 nA | 96.7 nA at fast | met |
-| locked_current | at most 120 uA | 110.7 uA at tt on the extracted core (VDDA 45.96, IBIAS 1.09, VDDD 63.66); restore run 494 CPU s, logic run 760 CPU s (931 in a run beside it) | met |
+| powerdown_current | at most 100 nA | 91.9 nA at fast | met |
+| locked_current | at most 120 uA | 111.4 uA at tt (VDDA 45.9, IBIAS 1.09, VDDD 64.4), taken before LOCKED rises | met |
 | comparator_delay_n, _p | at most 5 ns | 10.0 to 10.7 ns and 11.3 to 11.7 ns over the corners | pending |
 | comparator_offset_n, _p | sigma at most 0.8 mV | 2.67 mV and 2.57 mV over 10 samples at tt | pending |
 | latchup_tie_reach, wide_line_space (drawn core) | 0 | 0 and 0 | met |
-| drawn core DRC and LVS | clean | clean, 16,818 um2 | met |
+| drawn core DRC and LVS | clean | clean, 17,295 um2 | met |
 | model_agreement, logic, flow | | not built | pending |
 
-The planted layout fault (tests/faults/open_tap.patch) fails LVS and is
-caught. The planted tap swap changes the schematic and the layout together and
-LVS still matches, but it stays out of CI while dco_monotonic fails without
-it.
+The lock codes of the same run are given below, with the DCO code as A/32 at
+the replica step. Every code lies at least 4.47 codes from a rail.
 
-One lock run at tt on the extracted core (33 reference periods, LOCKED after
-31) took 1206 CPU s at reltol 1e-4, about 73 CPU s per simulated microsecond
-with seven other runs beside it. The whole .ci/run took 4666 s of wall time
-on 8 cores and ended SIGNOFF FAIL, because the locked-current bench timed out, which was not yet in the pending list; the lock runs alone add up to about 370 CPU minutes.
+| run | DCO code | filter code | pole error |
+|-----|----------|-------------|------------|
+| tt | 15.56 | 16 | +0.75 % |
+| tt samples 1 to 5 | 14.62, 15.38, 15.84, 15.00, 15.62 | 16, 16, 17, 16, 17 | +0.57, +0.58, -1.32, +0.45, -1.41 % |
+| slow | 5.34 | 6 | +0.94 % |
+| slow samples 1 to 5 | 4.47, 5.16, 5.97, 4.66, 5.50 | 5, 6, 7, 6, 6 | +2.51, +0.79, -1.11, +0.72, +0.74 % |
+| fast | 25.81 | 27 | +0.08 % |
+| fast samples 1 to 5 | 24.78, 25.59, 25.91, 25.03, 25.78 | 26, 27, 27, 26, 27 | +1.77, -0.11, -0.22, +1.62, -0.14 % |
+
+The planted layout fault (tests/faults/open_tap.patch) fails LVS and is
+caught in CI. The planted tap swap (tests/faults/swap_taps.patch) changes the
+schematic and the layout together, so LVS still matches, and its code sweep
+at tt read -7.0 ns from code 5 to code 6 (`signoff sim
+signoff/tisra_matched.toml dco_codes --corner tt` on a patched clone). Its
+[[fault]] entry stays out of CI for the time that its three sweeps would add.
+
+The trip delay, from P crossing a threshold to the reversal of the drive, was
+measured apart with the trip_delay bench (`signoff sim signoff/tisra_lock.toml
+trip_delay --corner C`, 1 ns maximum step). Its mean over both trips is
+18.7 ns at tt, 20.4 ns at slow and 19.0 ns at fast, of which the comparators
+take 9.4 to 13.6 ns and the bridge under 1.1 ns. The trip inputs' threshold
+falls with the supply, which cut the spread over the corners from 4.1 ns to
+1.7 ns.
+
+## 3.1 Simulation cost
+
+The CPU time of each run, from the logs of the CI run above, is given below.
+The runs shared 8 cores with up to 16 processes, so each took longer than it
+does alone: one tt lock run alone on a core took 1094 to 1170 CPU s for
+19.6 us (`signoff sim signoff/tisra_lock.toml lock --corner tt --samples 0`).
+
+| bench | runs | CPU s a run |
+|-------|------|-------------|
+| lock | 18 | 1018 to 1547 (tt 1506) |
+| dco_codes, models configuration | 3 | 1614 to 1736 |
+| dco_codes, drawn core's configuration | 3 | 2521 to 2697 |
+| relock | 3 | lock 1000 to 1028, then re-lock 771 to 790 |
+| locked_current | 1 | restore 460, logic on transistors 580 |
+| powerdown, comparator and drive benches | 20 | under 60 |
+
+The whole .ci/run took 5020 s of wall time on 8 cores, about 740 CPU
+minutes. That misses the plan's 200 CPU minutes, its 45 minutes on 8 cores
+and the specification's aim of 30 minutes, and a 2-core machine could not run
+it within CI's 120 minutes. The configurations stay at reltol 1e-4, because
+long transients still stop numerically at reltol 1e-3
+(design failure note on time-step stops after one failed Newton solve).
 
 ## 4 Use
 
