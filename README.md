@@ -86,7 +86,10 @@ signoff labels these figures "on the schematic", because the blocks outside
 the drawn core have no layout.
 That run ended SIGNOFF FAIL in both configurations only because three rows of
 the pending list (pole_error and both dco_monotonic rows) were met and had to
-leave it, which the next commit did. Nothing here is signed off.
+leave it, which the next commit did. The drawn core's configuration, run again
+on a clean clone of that commit (`signoff run signoff/tisra_matched.toml`),
+ended SIGNOFF PASS. The models configuration was not run again, and the IP as a
+whole is not signed off.
 
 | row | limit | figure | status |
 |-----|-------|--------|--------|
