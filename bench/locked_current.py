@@ -20,6 +20,7 @@ ROOT = BENCH.parent
 TESTBENCH = ROOT / "tb/tisra_cosim.sv"
 COSIM = ROOT / "build/rtl/tisra_cosim.vvp"
 GATES = ROOT / "build/synth/tisra_logic_gates.sp"
+CELLS = ROOT / "build/synth/tisra_logic_cells.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 
 PERIOD = measure.REF_PERIOD
@@ -46,6 +47,10 @@ LATEST_RELEASE = 10
 EDGE = 0.5e-9
 QUIET = 6e-9
 OUTPUT_LOAD = "20f"
+# The charge that each clock source pushes into the logic is counted in the
+# total, because the chip's clock driver, the REF_CLK cell and the DCO's clock
+# buffer deliver it from a supply. Run 1 drives only the bridges with them.
+CLOCK_SOURCES = ("i(vref)", "i(vsmp)", "i(vdco)")
 # KLU halves the cost of each iteration. The logic stays at the sign-off's
 # reltol of 1e-4: at 1e-3 a false pulse of the gated warm-up clock flipped two
 # flip-flops 52 ns into the window.
@@ -62,10 +67,16 @@ EPRVCD_LIMIT = 60
 # the short switching spikes by several percent.
 METER = "100p"
 
-# Storage node of each sequential kit cell, set while its clock is low. The
+# The start state is held through the operating point by a pull on each net
+# and latch node that vanishes once the transient starts. A .ic on the same
+# nodes made ngspice clear its matrix row against every node at each
+# operating-point iteration, about 0.6 s an iteration here, and the gmin
+# stepping after a singular first Newton step takes several hundred.
+HOLD = "10m"
+
+# Storage node of each sequential kit cell, held while its clock is low. The
 # dfrbpq master is then transparent, and its slave latch holds Q on net5. The
-# lgcp latch is transparent with its clock low. Every .ic costs time at each
-# operating-point iteration, so the slave's other node is left to the solver.
+# lgcp latch is transparent with its clock low.
 STORAGE = {
     "sg13g2_dfrbpq_1": "net5",
     "sg13g2_lgcp_1": None,
@@ -102,11 +113,6 @@ def spice_lines(text):
         else:
             lines.append(line)
     return lines
-
-
-def subckt_text(text, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
-    return match[0] if match else None
 
 
 def testbench_ports():
@@ -415,6 +421,31 @@ def gate_netlist():
     return header[1], header[2:], instances
 
 
+def check_cells(cells):
+    """Raise unless the extracted cell file defines each cell with the kit schematic's pins in order."""
+    if not CELLS.is_file():
+        raise BenchError(f"no {CELLS}; run make synth")
+    extracted = {words[1]: words[2:] for words in map(str.split, spice_lines(CELLS.read_text()))
+                 if words[0].lower() == ".subckt"}
+    kit = {words[1]: words[2:] for words in map(str.split, spice_lines((KIT / "spice/sg13g2_stdcell.spice").read_text()))
+           if words[0].lower() == ".subckt"}
+    for cell in cells:
+        if cell not in extracted:
+            raise BenchError(f"{CELLS.name} has no extracted {cell}")
+        if extracted[cell] != kit.get(cell):
+            raise BenchError(f"the extracted {cell} has pins {' '.join(extracted[cell])}, the kit's schematic "
+                             f"{' '.join(kit.get(cell, []))}")
+
+
+def wire_capacitance(path):
+    """Sum of the estimated wire capacitors in the gate netlist, in F."""
+    total = 0.0
+    for words in map(str.split, spice_lines(Path(path).read_text())):
+        if words[0][0] in "cC" and len(words) >= 4:
+            total += float(words[3])
+    return total
+
+
 def write_gate_verilog(path, module, ports, instances):
     directions = kit_directions()
     driven = {net for _, cell, pins in instances for pin, net in pins.items()
@@ -455,6 +486,7 @@ def replay(folder, module, ports, instances, traces, instants, state_time):
         raise BenchError(f"run 1 traced no {', '.join(missing)}")
     events = sorted((round(time * 1e12), port, value) for port in inputs for time, value in traces[port])
     sequential = [(name, cell) for name, cell, _ in instances if SEQUENTIAL.match(cell)]
+    internal = sorted({net for _, _, pins in instances for net in pins.values()} - set(ports))
 
     def delays(times):
         now = 0
@@ -480,6 +512,8 @@ def replay(folder, module, ports, instances, traces, instants, state_time):
         output = "GCLK" if "lgcp" in cell else "Q"
         text.append(f'        $fdisplay(state, "{name} %b %b", gates.{verilog_identifier(name)}.CLK, '
                     f"gates.{verilog_identifier(name)}.{output});")
+    text += ["        $fclose(state);", '        state = $fopen("nets.txt", "w");']
+    text += [f'        $fdisplay(state, "{net} %b", gates.{verilog_identifier(net)});' for net in internal]
     text += ["        $fclose(state);", "    end", "",
              f"    initial #{round(max(instants[-1], state_time) * 1e12) + 1000} $finish;", "endmodule"]
     (folder / "replay.v").write_text("\n".join(text) + "\n")
@@ -491,12 +525,16 @@ def replay(folder, module, ports, instances, traces, instants, state_time):
         if built.returncode != 0:
             raise BenchError(f"iverilog failed; see {folder / 'replay.log'}")
         ran = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if ran.returncode != 0 or not (folder / "state.txt").is_file() or not (folder / "samples.txt").is_file():
+    written = [folder / name for name in ("state.txt", "nets.txt", "samples.txt")]
+    if ran.returncode != 0 or not all(path.is_file() for path in written):
         raise BenchError(f"the replay failed; see {folder / 'replay.log'}")
     states = {}
     for line in (folder / "state.txt").read_text().splitlines():
         name, clock, value = line.split()
         states[name] = (clock, value)
+    net_levels = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
+    if sorted(net_levels) != internal:
+        raise BenchError(f"the replay wrote {len(net_levels)} of the {len(internal)} internal nets")
     samples = []
     for line in (folder / "samples.txt").read_text().splitlines():
         time, levels = line.split()
@@ -505,7 +543,7 @@ def replay(folder, module, ports, instances, traces, instants, state_time):
         samples.append((int(time) * 1e-12, dict(zip(outputs, levels))))
     if len(samples) != len(instants):
         raise BenchError(f"the replay sampled {len(samples)} of {len(instants)} instants")
-    return states, samples, outputs
+    return states, net_levels, samples, outputs
 
 
 def compare_outputs(traces, samples):
@@ -576,16 +614,12 @@ def sample_phase(clocks, begin, end, vddd):
     return offsets[len(offsets) // 2]
 
 
-def run_logic(folder, module, ports, outputs, instances, states, traces, clocks, begin, end, start, vddd):
+def run_logic(folder, module, ports, outputs, instances, states, net_levels, traces, clocks, begin, end, start, vddd):
     folder.mkdir(parents=True, exist_ok=True)
     stop = end - start + 2e-9
     sample = sample_phase(clocks, begin, end, vddd)
 
-    # kit cells that the IP's netlist does not already define
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    kit_text = (KIT / "spice/sg13g2_stdcell.spice").read_text()
-    extra = [subckt_text(kit_text, cell) for cell in sorted({cell for _, cell, _ in instances})
-             if not subckt_text(netlist, cell)]
+    check_cells(sorted({cell for _, cell, _ in instances}))
 
     clock_pins = ["ref_clk", "sample_clk", "dco_clk"]
     static = {}
@@ -596,10 +630,9 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
             raise BenchError(f"{port} is not steady through the logic window")
         static[port] = seen.pop() == "1"
 
-    lines = ["* locked_current: synthesised logic on the kit's transistor cells",
+    lines = ["* locked_current: synthesised logic on the kit's extracted cells",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             *extra,
+             f'.include "{CELLS}"',
              f'.include "{GATES}"',
              f".option {LOGIC_OPTIONS}",
              "",
@@ -627,9 +660,14 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
 
     # start state from the replay, explained in the deck
     lines += ["* The logic starts in run 1's tracking state, taken from the gate netlist",
-              "* replayed in Icarus on run 1's logic events. A flip-flop whose clock is",
-              "* low has its slave latch set, one whose clock is high (the one clocked",
-              "* by DCO_CLK's falling edge) its master latch."]
+              "* replayed in Icarus on run 1's logic events. Every net, the slave latch of",
+              "* a flip-flop whose clock is low and the master latch of one whose clock is",
+              "* high (the one clocked by DCO_CLK's falling edge) are pulled to their",
+              "* levels through the operating point, and the pulls vanish for t > 0."]
+    held = []
+    for net, level in sorted(net_levels.items()):
+        if level in ("0", "1"):
+            held.append((f"xlogic.{net.lower()}", level == "1"))
     storage = []
     for name, cell, _ in instances:
         if not SEQUENTIAL.match(cell):
@@ -646,16 +684,17 @@ def run_logic(folder, module, ports, outputs, instances, states, traces, clocks,
             node, high = f"xlogic.{name.lower()}.{STORAGE[cell]}", value == "1"
         else:
             continue
-        lines.append(f".ic v({node})={vddd if high else 0:g}")
         storage.append((node, high))
+    for index, (node, high) in enumerate(held + storage):
+        lines.append(f"BHOLD{index} {node} 0 I={{(v({node}) - {vddd if high else 0:g}) * {HOLD} * (time > 0 ? 0 : 1)}}")
 
     saved = " ".join(f"v(out_{port.lower()})" for port in outputs)
     latches = " ".join(f"v({node})" for node, _ in storage)
     lines += ["", ".control",
-              f"save v(qddd) i(vsmp) {saved} {latches}",
+              f"save v(qddd) {' '.join(CLOCK_SOURCES)} {saved} {latches}",
               f"tran 0.1n {stop:.6e} 0 {{step}}",
               "rusage all",
-              "wrdata supply.txt v(qddd) i(vsmp)",
+              f"wrdata supply.txt v(qddd) {' '.join(CLOCK_SOURCES)}",
               f"wrdata outputs.txt {saved}",
               f"wrdata storage.txt {latches}",
               ".endc", ".end", ""]
@@ -741,19 +780,19 @@ def main():
     start = start_time(begin, traces, clocks, vddd)
     state_time = start + 1.5e-9
     instants = check_instants(traces, PD_FALL, start) + [state_time + 1e-12]
-    states, samples, outputs = replay(out / "replay", module, ports, instances, traces, instants, state_time)
+    states, net_levels, samples, outputs = replay(out / "replay", module, ports, instances, traces, instants, state_time)
     compare_outputs(traces, samples)
     print(f"replay_instants = {len(samples)}")
 
     # the logic on transistors
     logic = out / "logic"
     logic_cpu, attempts, storage, begin_at, end_at, logic_length = run_logic(
-        logic, module, ports, outputs, instances, states, traces, clocks, begin, end, start, vddd)
+        logic, module, ports, outputs, instances, states, net_levels, traces, clocks, begin, end, start, vddd)
     report_run("logic", logic, logic_cpu, logic_length)
     print(f"logic_attempts = {attempts}")
-    rows = measure.read_table(logic / "supply.txt", 2)
+    rows = measure.read_table(logic / "supply.txt", 1 + len(CLOCK_SOURCES))
     vddd_logic = mean_current(rows, 1, begin_at, end_at)
-    sample_pin = pin_current(rows, 2, begin_at, end_at)
+    clock_pins = [pin_current(rows, column, begin_at, end_at) for column in range(2, 2 + len(CLOCK_SOURCES))]
     levels = measure.read_table(logic / "outputs.txt", len(outputs))
     check_start(levels, outputs, samples[-1][1], state_time - start, vddd)
     check_storage(measure.read_table(logic / "storage.txt", len(storage)), storage, state_time - start, vddd)
@@ -772,8 +811,10 @@ def main():
     print(f"ibias_ua = {ibias * 1e6:.4g}")
     print(f"vddd_ua = {vddd_sum * 1e6:.4g}")
     print(f"vddd_logic_ua = {vddd_logic * 1e6:.4g}")
-    print(f"total_ua = {(vdda + ibias + vddd_sum) * 1e6:.4g}")
-    print(f"sample_clk_pin_ua = {sample_pin * 1e6:.4g}")
+    for name, current in zip(("ref_clk", "sample_clk", "dco_clk"), clock_pins):
+        print(f"{name}_pin_ua = {current * 1e6:.4g}")
+    print(f"logic_wire_pf = {wire_capacitance(GATES) * 1e12:.4g}")
+    print(f"total_ua = {(vdda + ibias + vddd_sum + sum(clock_pins)) * 1e6:.4g}")
     return 0
 
 

@@ -68,5 +68,47 @@ class WindowTests(TraceCase):
             bench.logic_window(window, [-3] * bench.TRACK_PERIODS)
 
 
+# ----------------------------------------------------------------------------
+# Clock pins and extracted cells
+# ----------------------------------------------------------------------------
+class ClockPinTests(TraceCase):
+    def test_only_charge_pushed_in_counts(self):
+        # 2 mA out of the source for 1 ns, then 2 mA back for 1 ns, over 10 ns
+        rows = [(0.0, 0.0), (1e-9, -2e-3), (2e-9, -2e-3), (3e-9, 2e-3), (4e-9, 2e-3), (5e-9, 0.0), (10e-9, 0.0)]
+        self.assertApprox(bench.pin_current(rows, 1, 0.0, 10e-9), 2e-3 * 2e-9 / 10e-9)
+        backwards = [(time, -current) for time, current in rows]
+        self.assertApprox(bench.pin_current(backwards, 1, 0.0, 10e-9), 2e-3 * 2e-9 / 10e-9)
+        self.assertApprox(bench.pin_current(rows, 1, 3e-9, 10e-9), 0.0)
+
+    def test_wire_capacitance_sums_capacitors(self):
+        path = self.folder / "gates.sp"
+        path.write_text(".subckt gates A Y VDDD VSS\nX0 Y A VDDD VSS sg13g2_inv_1\n* wires\n"
+                        "CW0 A VSS 4e-15\ncw1 Y VSS 1.5e-14\n.ends gates\n")
+        self.assertApprox(bench.wire_capacitance(path), 19e-15)
+
+
+class CellFileTests(TraceCase):
+    def use(self, text):
+        path = self.folder / "cells.sp"
+        if text is not None:
+            path.write_text(text)
+        original = bench.CELLS
+        bench.CELLS = path
+        self.addCleanup(setattr, bench, "CELLS", original)
+
+    def test_kit_pin_order_passes(self):
+        self.use(".subckt sg13g2_inv_1 Y A VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n")
+        bench.check_cells(["sg13g2_inv_1"])
+
+    def test_missing_file_cell_or_wrong_pins_fail(self):
+        for text, cells in ((None, ["sg13g2_inv_1"]),
+                            (".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n", ["sg13g2_inv_1", "sg13g2_nand2_1"]),
+                            (".subckt sg13g2_inv_1 A Y VDD VSS\n.ends\n", ["sg13g2_inv_1"])):
+            with self.subTest(text=text):
+                self.use(text)
+                with self.assertRaises(bench.BenchError):
+                    bench.check_cells(cells)
+
+
 if __name__ == "__main__":
     unittest.main()
