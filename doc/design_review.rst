@@ -467,3 +467,31 @@ A further reading of the changed plan raised the cases below.
      - moderate
      - Changes alternate between falling and rising edges.
      - tests/test_codes.py; dco_monotonic.
+
+6 Later findings
+================
+
+Later readings of the landed design raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the cells' wiring and the clock pins counted, the locked
+       current reached 153 uA.
+     - serious
+     - Extracted cells, wire loads and clock pins in the bench; a clock
+       gate for 35 control flip-flops.
+     - locked_current at tt.
+   * - S2
+     - The README gave no nominal pole, pole measure or bench conditions,
+       and stated a code margin beyond them.
+     - minor
+     - Results section states them and narrows the margin to its runs.
+     - README section 3.

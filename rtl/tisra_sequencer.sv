@@ -44,11 +44,21 @@ module tisra_sequencer (
     assign warm_done = tick && periods >= WARM_PERIODS - 1 && edges >= WARM_EDGES;
 
     // ------------------------------------------------------------------------
+    // Control clock
+    // ------------------------------------------------------------------------
+    // While the loop runs, the state machine, the gear counter and the lock
+    // window change only at a tick, so their flip-flops take one SAMPLE_CLK
+    // edge a reference period instead of 32.
+    logic control_clk;
+
+    tisra_clock_gate control_gate (.clk(clk), .enable(pd || state != RUN || tick), .gated_clk(control_clk));
+
+    // ------------------------------------------------------------------------
     // State machine in the sampling clock domain
     // ------------------------------------------------------------------------
     // Warm-up ends only once the DCO has been seen running, so a late IBIAS
     // or threshold keeps the retained accumulator untouched.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge control_clk or negedge rst_n)
         if (!rst_n) begin
             state   <= OFF;
             periods <= '0;
@@ -137,7 +147,7 @@ module tisra_sequencer (
     logic       cold;
     logic [4:0] run_periods;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge control_clk or negedge rst_n)
         if (!rst_n) begin
             cold        <= 1'b1;
             run_periods <= '0;
@@ -196,7 +206,7 @@ module tisra_sequencer (
     assign steady    = error <= 2 && error >= -2 && acc != 10'd0 && acc != 10'd1023 && !filter_clipped && code_near
                        && acc_still;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge control_clk or negedge rst_n)
         if (!rst_n) begin
             window      <= '0;
             window_code <= '0;
