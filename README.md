@@ -99,6 +99,16 @@ on a clean clone of that commit (`signoff run signoff/tisra_matched.toml`),
 ended SIGNOFF PASS. The models configuration was not run again, and the IP as a
 whole is not signed off.
 
+The locked_current row comes from `signoff sim signoff/tisra_lock.toml
+locked_current --corner tt` on a clean clone of 7ec0692, whose logic clocks
+the sequencer's control flip-flops through a clock gate and runs on the kit's
+extracted cells with the Liberty's wire loads. A `bash .ci/run` on a clean
+clone of that commit did not finish on this machine, because every lock run
+and code sweep reached its time-out. The tt lock run of the logic before and
+after the clock gate, run side by side, reached period 35 of about 40 in its
+30 minutes with identical monitor logs, where the run below took 1094 to
+1170 CPU s in all. The other rows were therefore not run again on 7ec0692.
+
 | row | limit | figure | status |
 |-----|-------|--------|--------|
 | pole_error_typical | within 2.5 % at tt | +0.75 % (filter code 16) | met |
@@ -109,7 +119,7 @@ whole is not signed off.
 | dco_monotonic | step above 0 ns | 6.34 ns at tt, 7.57 ns at slow, 5.21 ns at fast, all at code 0 to 1; the drawn core's configuration gave 6.34, 7.57 and 5.22 ns | met |
 | drive_stability | at least 45 degrees | 51.9 at tt, 64.8 at slow, 62.6 at fast | met |
 | powerdown_current | at most 100 nA | 91.9 nA at fast | met |
-| locked_current | at most 120 uA | 111.4 uA at tt (VDDA 45.9, IBIAS 1.09, VDDD 64.4), taken before LOCKED rises | met |
+| locked_current | at most 120 uA | 91.9 uA at tt (VDDA 45.9, IBIAS 1.09, VDDD 33.6, clock pins 11.3), logic on the kit's extracted cells with estimated wire loads, taken before LOCKED rises | met |
 | comparator_delay_n, _p | at most 5 ns | 10.0 to 10.7 ns and 11.3 to 11.7 ns over the corners | pending |
 | comparator_offset_n, _p | sigma at most 0.8 mV | 2.67 mV and 2.57 mV over 10 samples at tt | pending |
 | latchup_tie_reach, wide_line_space (drawn core) | 0 | 0 and 0 | met |
@@ -160,7 +170,7 @@ does alone: one tt lock run alone on a core took 1094 to 1170 CPU s for
 | dco_codes, models configuration | 3 | 1614 to 1736 |
 | dco_codes, drawn core's configuration | 3 | 2521 to 2697 |
 | relock | 3 | lock 1000 to 1028, then re-lock 771 to 790 |
-| locked_current | 1 | restore 460, logic on transistors 580 |
+| locked_current | 1 | restore 948, logic on the kit's extracted cells 974 (the signoff sim run on 7ec0692) |
 | powerdown, comparator and drive benches | 20 | under 60 |
 
 The whole .ci/run took 5020 s of wall time on 8 cores, about 740 CPU
