@@ -115,6 +115,12 @@ def spice_lines(text):
     return lines
 
 
+def subckt_pins(path):
+    """{subcircuit: [pins]} of a SPICE file."""
+    return {words[1]: words[2:] for words in map(str.split, spice_lines(Path(path).read_text()))
+            if words[0].lower() == ".subckt"}
+
+
 def testbench_ports():
     """(input bits, output bits) of the co-simulated top, in port order, buses from the top bit down."""
     text = TESTBENCH.read_text()
@@ -407,8 +413,7 @@ def gate_netlist():
     header = next((line.split() for line in lines if line.lower().startswith(".subckt")), None)
     if not header:
         raise BenchError(f"{GATES} holds no subcircuit")
-    cells = spice_lines((KIT / "spice/sg13g2_stdcell.spice").read_text())
-    kit = {words[1]: words[2:] for words in map(str.split, cells) if words[0].lower() == ".subckt"}
+    kit = subckt_pins(KIT / "spice/sg13g2_stdcell.spice")
     instances = []
     for line in lines:
         words = line.split()
@@ -425,10 +430,8 @@ def check_cells(cells):
     """Raise unless the extracted cell file defines each cell with the kit schematic's pins in order."""
     if not CELLS.is_file():
         raise BenchError(f"no {CELLS}; run make synth")
-    extracted = {words[1]: words[2:] for words in map(str.split, spice_lines(CELLS.read_text()))
-                 if words[0].lower() == ".subckt"}
-    kit = {words[1]: words[2:] for words in map(str.split, spice_lines((KIT / "spice/sg13g2_stdcell.spice").read_text()))
-           if words[0].lower() == ".subckt"}
+    extracted = subckt_pins(CELLS)
+    kit = subckt_pins(KIT / "spice/sg13g2_stdcell.spice")
     for cell in cells:
         if cell not in extracted:
             raise BenchError(f"{CELLS.name} has no extracted {cell}")
