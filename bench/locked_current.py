@@ -50,7 +50,7 @@ OUTPUT_LOAD = "20f"
 # The charge that each clock source pushes into the logic is counted in the
 # total, because the chip's clock driver, the REF_CLK cell and the DCO's clock
 # buffer deliver it from a supply. Run 1 drives only the bridges with them.
-CLOCK_SOURCES = ("i(vref)", "i(vsmp)", "i(vdco)")
+CLOCK_SOURCES = {"ref_clk": "i(vref)", "sample_clk": "i(vsmp)", "dco_clk": "i(vdco)"}
 # KLU halves the cost of each iteration. The logic stays at the sign-off's
 # reltol of 1e-4: at 1e-3 a false pulse of the gated warm-up clock flipped two
 # flip-flops 52 ns into the window.
@@ -624,7 +624,7 @@ def run_logic(folder, module, ports, outputs, instances, states, net_levels, tra
 
     check_cells(sorted({cell for _, cell, _ in instances}))
 
-    clock_pins = ["ref_clk", "sample_clk", "dco_clk"]
+    clock_pins = list(CLOCK_SOURCES)
     static = {}
     for port in [port for port in ports if port not in outputs + clock_pins + ["VDDD", "VSS"]]:
         seen = {measure.value_at(traces[port], time) for time in (start, end)}
@@ -694,10 +694,10 @@ def run_logic(folder, module, ports, outputs, instances, states, net_levels, tra
     saved = " ".join(f"v(out_{port.lower()})" for port in outputs)
     latches = " ".join(f"v({node})" for node, _ in storage)
     lines += ["", ".control",
-              f"save v(qddd) {' '.join(CLOCK_SOURCES)} {saved} {latches}",
+              f"save v(qddd) {' '.join(CLOCK_SOURCES.values())} {saved} {latches}",
               f"tran 0.1n {stop:.6e} 0 {{step}}",
               "rusage all",
-              f"wrdata supply.txt v(qddd) {' '.join(CLOCK_SOURCES)}",
+              f"wrdata supply.txt v(qddd) {' '.join(CLOCK_SOURCES.values())}",
               f"wrdata outputs.txt {saved}",
               f"wrdata storage.txt {latches}",
               ".endc", ".end", ""]
@@ -795,7 +795,7 @@ def main():
     print(f"logic_attempts = {attempts}")
     rows = measure.read_table(logic / "supply.txt", 1 + len(CLOCK_SOURCES))
     vddd_logic = mean_current(rows, 1, begin_at, end_at)
-    clock_pins = [pin_current(rows, column, begin_at, end_at) for column in range(2, 2 + len(CLOCK_SOURCES))]
+    pin_currents = {pin: pin_current(rows, column, begin_at, end_at) for column, pin in enumerate(CLOCK_SOURCES, 2)}
     levels = measure.read_table(logic / "outputs.txt", len(outputs))
     check_start(levels, outputs, samples[-1][1], state_time - start, vddd)
     check_storage(measure.read_table(logic / "storage.txt", len(storage)), storage, state_time - start, vddd)
@@ -814,10 +814,10 @@ def main():
     print(f"ibias_ua = {ibias * 1e6:.4g}")
     print(f"vddd_ua = {vddd_sum * 1e6:.4g}")
     print(f"vddd_logic_ua = {vddd_logic * 1e6:.4g}")
-    for name, current in zip(("ref_clk", "sample_clk", "dco_clk"), clock_pins):
-        print(f"{name}_pin_ua = {current * 1e6:.4g}")
+    for pin, current in pin_currents.items():
+        print(f"{pin}_pin_ua = {current * 1e6:.4g}")
     print(f"logic_wire_pf = {wire_capacitance(GATES) * 1e12:.4g}")
-    print(f"total_ua = {(vdda + ibias + vddd_sum + sum(clock_pins)) * 1e6:.4g}")
+    print(f"total_ua = {(vdda + ibias + vddd_sum + sum(pin_currents.values())) * 1e6:.4g}")
     return 0
 
 
