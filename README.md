@@ -82,41 +82,29 @@ project's own rows. The pole error is taken against the nominal pole of
 500 kHz (tau = 318.3 ns), with tau fitted over the part of the replica's
 differential step that the DCO's ramp crosses, from VREFN/VH to VREFP/VH of
 the swing. The figures come from `bash .ci/run` on a clean clone of
-the commit that set the pending list for it (d27c085), with an empty HOME,
+1f80162, with an empty HOME,
 IBIAS from a 1 uA source with 10 MOhm in parallel from VDDA (about 1.09 uA at
 the pin), VREFP and VREFN each through 20 kOhm with 2 pF at the pin, and
 REF_CLK and SAMPLE_CLK from 50 Ohm with 0.5 ns edges, the edge that the
 locked current assumes, because SAMPLE_CLK drives the logic's 18 clock pins
 directly. Every
 bench ran on the extracted core (Magic's extraction with each coupling
-capacitor taken to ground) with the other blocks as schematics, at reltol 1e-4.
+capacitor taken to ground) with the other blocks as schematics, at reltol 1e-4
+with the KLU solver.
 signoff labels these figures "on the schematic", because the blocks outside
 the drawn core have no layout.
-That run ended SIGNOFF FAIL in both configurations only because three rows of
-the pending list (pole_error and both dco_monotonic rows) were met and had to
-leave it, which the next commit did. The drawn core's configuration, run again
-on a clean clone of that commit (`signoff run signoff/tisra_matched.toml`),
-ended SIGNOFF PASS. The models configuration was not run again, and the IP as a
-whole is not signed off.
-
-The locked_current row comes from `signoff sim signoff/tisra_lock.toml
-locked_current --corner tt` on a clean clone of 7ec0692, whose logic clocks
-the sequencer's control flip-flops through a clock gate and runs on the kit's
-extracted cells with the Liberty's wire loads. A `bash .ci/run` on a clean
-clone of that commit did not finish on this machine, because every lock run
-and code sweep reached its time-out. The tt lock run of the logic before and
-after the clock gate, run side by side, reached period 35 of about 40 in its
-30 minutes with identical monitor logs, where the run below took 1094 to
-1170 CPU s in all. The other rows were therefore not run again on 7ec0692.
+That run ended SIGNOFF OPEN in the models configuration, where only rows of
+the pending list failed, and SIGNOFF PASS in the drawn core's configuration.
+The IP as a whole is not signed off.
 
 | row | limit | figure | status |
 |-----|-------|--------|--------|
 | pole_error_typical | within 2.5 % at tt | +0.75 % (filter code 16) | met |
-| pole_error | within 4 %, 5 samples a corner | tt +0.75 % (samples -1.41 % to +0.58 %), slow +0.94 % (samples -1.11 % to +2.51 %), fast +0.08 % (samples -0.22 % to +1.77 %) | met |
-| pole_error_stretch | within 2 %, every corner | +0.08 % to +0.94 % at the three nominal corners | met (stretch) |
+| pole_error | within 4 %, 5 samples a corner | tt +0.75 % (samples -1.41 % to +0.57 %), slow +0.94 % (samples -1.11 % to +2.51 %), fast +0.13 % (samples -0.25 % to +1.72 %) | met |
+| pole_error_stretch | within 2 %, every corner | +0.13 % to +0.94 % at the three nominal corners | met (stretch) |
 | cold_lock | at most 128 cycles | 16 at tt, 16 at slow, 15 at fast | met |
 | relock_hot | at most 24 cycles | 12 at tt (27 C, pole -1.09 %), 13 at slow (10 C, +0.42 %), 12 at fast (85 C, +0.12 %) | met |
-| dco_monotonic | step above 0 ns | 6.34 ns at tt, 7.57 ns at slow, 5.21 ns at fast, all at code 0 to 1; the drawn core's configuration gave 6.34, 7.57 and 5.22 ns | met |
+| dco_monotonic | step above 0 ns | 6.34 ns at tt, 7.57 ns at slow, 5.22 ns at fast, all at code 0 to 1, in both configurations | met |
 | drive_stability | at least 45 degrees | 51.9 at tt, 64.8 at slow, 62.6 at fast | met |
 | powerdown_current | at most 100 nA | 91.9 nA at fast | met |
 | locked_current | at most 120 uA | 91.9 uA at tt (VDDA 45.9, IBIAS 1.09, VDDD 33.6, clock pins 11.3), logic on the kit's extracted cells with estimated wire loads, taken before LOCKED rises | met |
@@ -136,11 +124,11 @@ run at the crossings of the supply and temperature ranges.
 | run | DCO code | filter code | pole error |
 |-----|----------|-------------|------------|
 | tt | 15.56 | 16 | +0.75 % |
-| tt samples 1 to 5 | 14.62, 15.38, 15.84, 15.00, 15.62 | 16, 16, 17, 16, 17 | +0.57, +0.58, -1.32, +0.45, -1.41 % |
+| tt samples 1 to 5 | 14.62, 15.44, 15.84, 15.00, 15.62 | 16, 16, 17, 16, 17 | +0.57, +0.56, -1.32, +0.45, -1.41 % |
 | slow | 5.34 | 6 | +0.94 % |
 | slow samples 1 to 5 | 4.47, 5.16, 5.97, 4.66, 5.50 | 5, 6, 7, 6, 6 | +2.51, +0.79, -1.11, +0.72, +0.74 % |
-| fast | 25.81 | 27 | +0.08 % |
-| fast samples 1 to 5 | 24.78, 25.59, 25.91, 25.03, 25.78 | 26, 27, 27, 26, 27 | +1.77, -0.11, -0.22, +1.62, -0.14 % |
+| fast | 25.81 | 27 | +0.13 % |
+| fast samples 1 to 5 | 24.81, 25.59, 25.94, 24.97, 25.78 | 26, 27, 27, 26, 27 | +1.72, -0.10, -0.25, +1.62, -0.14 % |
 
 The planted layout fault (tests/faults/open_tap.patch) fails LVS and is
 caught in CI. The planted tap swap (tests/faults/swap_taps.patch) changes the
@@ -160,25 +148,27 @@ falls with the supply, which cut the spread over the corners from 4.1 ns to
 ## 3.1 Simulation cost
 
 The CPU time of each run, from the logs of the CI run above, is given below.
-The runs shared 8 cores with up to 16 processes, so each took longer than it
-does alone: one tt lock run alone on a core took 1094 to 1170 CPU s for
-19.6 us (`signoff sim signoff/tisra_lock.toml lock --corner tt --samples 0`).
+The two configurations ran side by side on 8 cores with up to 11 simulations
+at once, so each run took longer than it does alone.
 
 | bench | runs | CPU s a run |
 |-------|------|-------------|
-| lock | 18 | 1018 to 1547 (tt 1506) |
-| dco_codes, models configuration | 3 | 1614 to 1736 |
-| dco_codes, drawn core's configuration | 3 | 2521 to 2697 |
-| relock | 3 | lock 1000 to 1028, then re-lock 771 to 790 |
-| locked_current | 1 | restore 948, logic on the kit's extracted cells 974 (the signoff sim run on 7ec0692) |
+| lock | 18 | 1487 to 2150 (tt 2057, slow 1531, fast 1487) |
+| dco_codes, models configuration | 3 | about 2600 to 2750 |
+| dco_codes, drawn core's configuration | 3 | about 2600 |
+| relock | 3 | lock 1476 to 1572, then re-lock 1299 to 1340 |
+| locked_current | 1 | restore 801, logic on the kit's extracted cells 728 |
 | powerdown, comparator and drive benches | 20 | under 60 |
 
-The whole .ci/run took 5020 s of wall time on 8 cores, about 740 CPU
-minutes. That misses the plan's 200 CPU minutes, its 45 minutes on 8 cores
-and the specification's aim of 30 minutes, and a 2-core machine could not run
-it within CI's 120 minutes. The configurations stay at reltol 1e-4, because
-long transients still stop numerically at reltol 1e-3
-(design failure note on time-step stops after one failed Newton solve).
+The whole .ci/run took 6996 s of wall time on 8 cores and about 877 CPU minutes,
+within CI's 120 minutes by about 3 minutes. The lock runs start first, and the
+locked-current bench, which takes two transients in a row, starts only once
+the last lock runs have ended and sets the end. That misses the plan's 200 CPU
+minutes, its 45 minutes on 8 cores and the specification's aim of 30 minutes,
+and a 2-core machine could not run it within CI's 120 minutes. The
+configurations stay at reltol 1e-4, because long transients still stop
+numerically at a looser tolerance (design failure notes on time-step stops
+after one failed Newton solve and on CI over its 120 minutes).
 
 ## 4 Use
 
