@@ -26,4 +26,4 @@ Each run below is one lock or one code sweep of the models configuration, with t
 
 ## Fix
 
-Both configurations use KLU. The time-outs of the models configuration allow for runs that share the cores: 45 minutes for a lock run, 90 for a relock run or a code sweep, 60 for the locked current. The cost per run is unchanged apart from KLU's few percent. The `bash .ci/run` of 1f80162 on a clean clone with an empty HOME took 6996 s of wall time and about 877 CPU minutes, about 3 minutes within CI's limit, so CI stays at its limit until the stops are cured or the runs are made cheaper.
+Both configurations use KLU. The time-outs of the models configuration allow for runs that share the cores: 45 minutes for a lock run, 90 for a relock run or a code sweep (in both configurations), 60 for the locked current. The cost per run is unchanged apart from KLU's few percent. The `bash .ci/run` of 1f80162 on a clean clone with an empty HOME took 6996 s of wall time and about 877 CPU minutes, about 3 minutes within CI's limit, so CI stays at its limit until the stops are cured or the runs are made cheaper.
