@@ -140,10 +140,14 @@ signoff/tisra_matched.toml dco_codes --corner tt` on a patched clone). Its
 The trip delay, from P crossing a threshold to the reversal of the drive, was
 measured apart with the trip_delay bench (`signoff sim signoff/tisra_lock.toml
 trip_delay --corner C`, 1 ns maximum step). Its mean over both trips is
-18.7 ns at tt, 20.4 ns at slow and 19.0 ns at fast, of which the comparators
-take 9.4 to 13.6 ns and the bridge under 1.1 ns. The trip inputs' threshold
-falls with the supply, which cut the spread over the corners from 4.1 ns to
-1.7 ns.
+18.6 ns at tt, 20.1 ns at slow and 18.9 ns at fast, of which the comparators
+take 8.5 to 13.6 ns and the bridge 0.32 to 0.73 ns. The trip inputs'
+threshold falls with the supply, which holds the spread over the corners to
+1.5 ns (4.1 ns with the first trip inputs). The bridge passes one gate from
+DIR to each switch, with break-before-make set by skewed gates, and the
+bridge_overlap bench shows the same charge through a leg while both of its
+switches conduct as the interlocked chain of eight kit-cell stages that it
+replaced (design failure note on CI over its 120 minutes).
 
 ## 3.1 Simulation cost
 
