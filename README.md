@@ -82,7 +82,7 @@ project's own rows. The pole error is taken against the nominal pole of
 500 kHz (tau = 318.3 ns), with tau fitted over the part of the replica's
 differential step that the DCO's ramp crosses, from VREFN/VH to VREFP/VH of
 the swing. The figures come from `bash .ci/run` on a clean clone of
-1f80162, with an empty HOME,
+abf46af, with an empty HOME,
 IBIAS from a 1 uA source with 10 MOhm in parallel from VDDA (about 1.09 uA at
 the pin), VREFP and VREFN each through 20 kOhm with 2 pF at the pin, and
 REF_CLK and SAMPLE_CLK from 50 Ohm with 0.5 ns edges, the edge that the
@@ -99,15 +99,15 @@ The IP as a whole is not signed off.
 
 | row | limit | figure | status |
 |-----|-------|--------|--------|
-| pole_error_typical | within 2.5 % at tt | +0.75 % (filter code 16) | met |
-| pole_error | within 4 %, 5 samples a corner | tt +0.75 % (samples -1.41 % to +0.57 %), slow +0.94 % (samples -1.11 % to +2.51 %), fast +0.13 % (samples -0.25 % to +1.72 %) | met |
-| pole_error_stretch | within 2 %, every corner | +0.13 % to +0.94 % at the three nominal corners | met (stretch) |
-| cold_lock | at most 128 cycles | 16 at tt, 16 at slow, 15 at fast | met |
-| relock_hot | at most 24 cycles | 12 at tt (27 C, pole -1.09 %), 13 at slow (10 C, +0.42 %), 12 at fast (85 C, +0.12 %) | met |
+| pole_error_typical | within 2.5 % at tt | -1.08 % (filter code 17) | met |
+| pole_error | within 4 %, 5 samples a corner | tt -1.08 % (samples -1.36 % to +0.59 %), slow +0.91 % (samples -1.08 % to +0.80 %), fast +0.10 % (samples -0.11 % to +1.77 %) | met |
+| pole_error_stretch | within 2 %, every corner | -1.08 % to +0.91 % at the three nominal corners | met (stretch) |
+| cold_lock | at most 128 cycles | 15 at tt, 16 at slow, 14 at fast | met |
+| relock_hot | at most 24 cycles | 12 at tt (27 C, pole -1.07 %), 14 at slow (10 C, +0.46 %), 13 at fast (85 C, +0.10 %) | met |
 | dco_monotonic | step above 0 ns | 6.34 ns at tt, 7.57 ns at slow, 5.22 ns at fast, all at code 0 to 1, in both configurations | met |
 | drive_stability | at least 45 degrees | 51.9 at tt, 64.8 at slow, 62.6 at fast | met |
-| powerdown_current | at most 100 nA | 91.9 nA at fast | met |
-| locked_current | at most 120 uA | 91.9 uA at tt (VDDA 45.9, IBIAS 1.09, VDDD 33.6, clock pins 11.3), logic on the kit's extracted cells with estimated wire loads, taken before LOCKED rises | met |
+| powerdown_current | at most 100 nA | 92.5 nA at fast | met |
+| locked_current | at most 120 uA | 92.1 uA at tt (VDDA 45.8, IBIAS 1.09, VDDD 33.8, clock pins 11.3), logic on the kit's extracted cells with estimated wire loads, taken before LOCKED rises | met |
 | comparator_delay_n, _p | at most 5 ns | 10.0 to 10.7 ns and 11.3 to 11.7 ns over the corners | pending |
 | comparator_offset_n, _p | sigma at most 0.8 mV | 2.67 mV and 2.57 mV over 10 samples at tt | pending |
 | latchup_tie_reach, wide_line_space (drawn core) | 0 | 0 and 0 | met |
@@ -116,19 +116,19 @@ The IP as a whole is not signed off.
 
 The lock codes of the same run are given below, with the DCO code as A/32 at
 the replica step. In these runs, under the bench conditions above and with
-each coupling capacitor of the extraction taken to ground, every code lies at
-least 4.47 codes from a rail. The lock code falls as the bias current falls
+each coupling capacitor of the extraction taken to ground, every DCO code lies
+at least 5.0 codes from a rail, and every filter code at least 4. The lock code falls as the bias current falls
 and when the coupling capacitors are kept as drawn, and the loop has not been
 run at the crossings of the supply and temperature ranges.
 
 | run | DCO code | filter code | pole error |
 |-----|----------|-------------|------------|
-| tt | 15.56 | 16 | +0.75 % |
-| tt samples 1 to 5 | 14.62, 15.44, 15.84, 15.00, 15.62 | 16, 16, 17, 16, 17 | +0.57, +0.56, -1.32, +0.45, -1.41 % |
-| slow | 5.34 | 6 | +0.94 % |
-| slow samples 1 to 5 | 4.47, 5.16, 5.97, 4.66, 5.50 | 5, 6, 7, 6, 6 | +2.51, +0.79, -1.11, +0.72, +0.74 % |
-| fast | 25.81 | 27 | +0.13 % |
-| fast samples 1 to 5 | 24.81, 25.59, 25.94, 24.97, 25.78 | 26, 27, 27, 26, 27 | +1.72, -0.10, -0.25, +1.62, -0.14 % |
+| tt | 15.59 | 17 | -1.08 % |
+| tt samples 1 to 5 | 15.25, 15.78, 14.97, 15.75, 15.72 | 16, 17, 16, 17, 17 | +0.59, -1.36, +0.56, -1.22, -1.20 % |
+| slow | 5.50 | 6 | +0.91 % |
+| slow samples 1 to 5 | 5.28, 5.75, 5.00, 5.59, 5.56 | 6, 7, 6, 7, 6 | +0.75, -1.08, +0.74, -0.94, +0.80 % |
+| fast | 25.69 | 27 | +0.10 % |
+| fast samples 1 to 5 | 25.44, 25.84, 25.13, 25.84, 25.81 | 26, 27, 26, 27, 27 | +1.71, -0.11, +1.77, -0.09, -0.08 % |
 
 The planted layout fault (tests/faults/open_tap.patch) fails LVS and is
 caught in CI. The planted tap swap (tests/faults/swap_taps.patch) changes the
@@ -151,23 +151,27 @@ replaced (design failure note on CI over its 120 minutes).
 
 ## 3.1 Simulation cost
 
-The CPU time of each run, from the logs of the CI run above, is given below.
+The CPU time of each run of the CI run above is given below, from process
+listings taken every minute (ps), so each figure may be up to a minute short.
 The two configurations ran side by side on 8 cores with up to 11 simulations
-at once, so each run took longer than it does alone.
+at once.
 
-| bench | runs | CPU s a run |
-|-------|------|-------------|
-| lock | 18 | 1487 to 2150 (tt 2057, slow 1531, fast 1487) |
-| dco_codes, models configuration | 3 | about 2600 to 2750 |
-| dco_codes, drawn core's configuration | 3 | about 2600 |
-| relock | 3 | lock 1476 to 1572, then re-lock 1299 to 1340 |
-| locked_current | 1 | restore 801, logic on the kit's extracted cells 728 |
-| powerdown, comparator and drive benches | 20 | under 60 |
+| bench | runs | CPU minutes a run | ran from, to (minutes) |
+|-------|------|-------------------|------------------------|
+| lock, first eight | 8 | 22.4 to 25.0 | 0 to 31-35 |
+| lock, next eight (slow and fast samples) | 8 | 25.5 to 27.5 | 31-36 to 68-71 |
+| lock, slow and fast | 2 | 23.7 | 69 to 93 |
+| dco_codes, models configuration | 3 | 38.0 to 40.5 | 68 to 107-109 |
+| dco_codes, drawn core's configuration | 3 | 42.8 to 44.6 | 0 to 62 |
+| relock | 3 | lock 23.9 to 24.6, then re-lock 19.5 | 69 to 114-115 |
+| locked_current | 1 | restore 10.4, logic on the kit's extracted cells 14.8 | 93 to 119 |
+| powerdown, comparator and drive benches | 20 | under 1 | |
 
-The whole .ci/run took 6996 s of wall time on 8 cores and about 877 CPU minutes,
-within CI's 120 minutes by about 3 minutes. The lock runs start first, and the
-locked-current bench, which takes two transients in a row, starts only once
-the last lock runs have ended and sets the end. That misses the plan's 200 CPU
+The whole .ci/run took 7147 s of wall time on 8 cores and 875 CPU minutes
+(`time`), within CI's 120 minutes by less than a minute. Sign-off starts the
+runs in the order of the locked rows, eight at a time, so the relock runs and
+the locked current start only after the 16 lock runs of the pole rows, and
+their two transients in a row set the end. That misses the plan's 200 CPU
 minutes, its 45 minutes on 8 cores and the specification's aim of 30 minutes,
 and a 2-core machine could not run it within CI's 120 minutes. The
 configurations stay at reltol 1e-4, because long transients still stop

@@ -42,6 +42,6 @@ Each run below is one lock or one code sweep of the models configuration, with o
 
 ## Fix
 
-Both configurations use KLU, and the time-outs allow for runs that share the cores. The time points are cut in the circuit: the bridge now passes one gate from DIR to each switch, with break-before-make set by skewed gates, in place of the interlocked chain. On the same 3 us cut of the tt lock this took 19,136 Newton iterations against 20,996 (9 % fewer) and 194 CPU s against 210 to 227 s. The bridge_overlap bench reads the same charge through a leg while both of its switches conduct as with the chain at every corner, and a bridge delay shorter by 0.1 ns to 0.35 ns. The trip_delay bench reads td of 18.6, 20.1 and 18.9 ns at tt, slow and fast, against 18.7, 20.4 and 19.0 ns.
+Both configurations use KLU, and the time-outs allow for runs that share the cores. The time points are cut in the circuit: the bridge now passes one gate from DIR to each switch, with break-before-make set by skewed gates, in place of the interlocked chain. On the same 3 us cut of the tt lock this took 19,136 Newton iterations against 20,996 (9 % fewer) and 194 CPU s against 210 to 227 s. The bridge_overlap bench reads the same charge through a leg while both of its switches conduct as with the chain at every corner, and a bridge delay shorter by 0.08 ns to 0.42 ns. The trip_delay bench reads td of 18.6, 20.1 and 18.9 ns at tt, slow and fast, against 18.7, 20.4 and 19.0 ns.
 
-The README gives the whole CI run's time. CI stays close to its limit until the stops are cured or the comparators and trip inputs are cut to fewer fast stages as well.
+The whole `bash .ci/run` of abf46af, on a clean clone with an empty HOME, took 7147 s and 875 CPU minutes (`time`), no less than the run of 1f80162. Its nominal slow and fast locks took 23.7 CPU minutes against 24.6, and its code sweeps 38.0 to 40.5 against 41 to 45. But its slow and fast mismatch samples took 25.5 to 27.5 against 22.6 to 25.6, so the CPU of a run moved by up to about 10 % either way between the two CI runs, as much as the bridge saves. CI therefore stays at its limit until the stops are cured or the comparators and trip inputs are cut to fewer fast stages as well.
