@@ -339,8 +339,8 @@ run that made them.
      - Not cured. The trip chain was measured apart (trip_delay bench) and
        the comparator's output edge, not the chain, takes most of td, so
        fewer stages cut little of td. They cut time points: the bridge now
-       passes one gate to each switch, for 9 % fewer Newton iterations in
-       the tt lock. The stops were not cured (M7), so the configurations
+       passes one gate to each switch, for 9 % fewer Newton iterations on
+       a 3 us cut of the tt lock. The stops were not cured (M7), so the configurations
        stay at reltol 1e-4.
      - cpu_s printed by every lock run; the README's CPU table from the CI
        run. The targets stay missed (pending ci_time).
