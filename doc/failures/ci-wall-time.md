@@ -8,14 +8,14 @@ With KLU and longer time-outs (1f80162), a `bash .ci/run` on a clean clone with 
 
 ## Cause
 
-The sign-off runs 32 long transistor-level transients of 19 us to 44 us, each of 1,300 to 2,800 CPU s on this machine. Their sum is close to 8 cores times 120 minutes.
+The sign-off runs 32 long transistor-level transients of 19 us to 44 us, each of 22 to 45 CPU minutes on this machine. Their sum is close to 8 cores times 120 minutes.
 
 Sign-off starts the runs in the order of the locked rows, eight at a time. In the CI run of 1f80162, per-minute process listings showed:
 
 - the 16 lock runs of pole_error_typical and pole_error in two waves, from 0 to 34 minutes and from 34 to 65 minutes, beside the drawn core's three code sweeps (0 to 60 minutes);
 - then the models configuration's code sweeps (65 to 110 minutes), the nominal slow and fast locks (66 to 90), the three relock runs (66 to 115, two transients each) and the locked current (90 to 116, two transients).
 
-The floor is the CPU time over 8 cores, about 109 minutes. Running 11 simulations on the 8 cores costs no CPU: eleven copies of a 1 us cut of the tt lock took 73 CPU s each on average, and eight copies 75 CPU s. So the order only moves the end by a few minutes, and the cost of each run decides.
+The floor is the CPU time over 8 cores, about 109 minutes. Running 11 simulations on the 8 cores costs no more CPU than running 8: eleven copies of a 1 us cut of the tt lock took 73 CPU s each on average, and eight copies 75 CPU s. So the order only moves the end by a few minutes, and the cost of each run decides.
 
 Where a run's CPU goes was read on a 3 us cut of the tt lock deck, run alone with `rusage all`:
 
@@ -32,7 +32,7 @@ Each run below is one lock or one code sweep of the models configuration, with o
 
 | change | result |
 |--------|--------|
-| KLU in place of Sparse | the tt lock read the same code, A (498) and pole (+0.750 %) in 1624 CPU s against 1710; on a 3 us cut 215 CPU s against 245 |
+| KLU in place of Sparse | the tt lock read the same code, A (498) and pole (+0.750 %) in 1624 s of analysis time against 1710; on a 3 us cut 215 CPU s against 245 |
 | KLU at reltol 1e-3 | the tt lock stopped at 0.509 us; itl4 of 3, 4 and 6 each stopped at the same time |
 | `set xtrtol=3` | the tt lock stopped at 1.74 us and the slow one at 3.09 us; the code sweep took 22 % less CPU on a 6 us cut, but stopped at 3.40 us at fast |
 | `set xtrtol=2` | 12.5 % fewer Newton iterations on a 3 us cut of the tt lock (18,380 against 20,996); the lock stopped at 5.59 us at fast and 12.6 us at tt, the code sweep at 10.4 us at fast and 16.2 us at tt |
